@@ -1,0 +1,50 @@
+* uptide_dfe_1: positive-edge D flop with enable, Q+ = DE ? D : Q
+.SUBCKT uptide_dfe_1 CLK D DE Q VDD VSS
+*.PININFO CLK:I D:I DE:I Q:O VDD:B VSS:B
+
+* CLOCK PHASES
+MN_CLKN clkn CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_CLKN clkn CLK VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+MN_CLKP clkp clkn VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_CLKP clkp clkn VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+
+* INPUT INVERTERS
+MN_DN dn D VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_DN dn D VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MN_DEB deb DE VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_DEB deb DE VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+
+* ENABLE MUX, hold input from the first output stage
+MN_MUXD x DE dn VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_MUXD x deb dn VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MN_MUXH x deb b1 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_MUXH x DE b1 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MN_D d x VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_D d x VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+
+* MASTER, transparent while CLK is low
+MN_MTG m clkn d VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_MTG m clkp d VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MN_MN m_n m VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_MN m_n m VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MN_MFC m clkp mf_n VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MN_MFD mf_n m_n VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_MFC m clkn mf_p VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MP_MFD mf_p m_n VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+
+* SLAVE, transparent while CLK is high
+MN_STG s clkp m_n VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_STG s clkn m_n VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MN_SN s_n s VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_SN s_n s VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MN_SFC s clkn sf_n VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MN_SFD sf_n s_n VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_SFC s clkp sf_p VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MP_SFD sf_p s_n VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+
+* OUTPUT STAGES
+MN_B1 b1 s_n VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_B1 b1 s_n VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+MN_Q Q b1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MP_Q Q b1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ENDS

@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan of the library was read against the requirements and the locked limits. Each finding below is a case in which the plan, as first written, gave a cell or a run that fails. We keep every finding here with its fix and the test or run that covers it. Where that test or run is not built yet, the row of signoff/pending that stands for it is named instead, and the finding stays open until the row is gone.
+
+Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Cases from a second review of the plan*, which found them by reading the plan. Neither has been simulated here yet, since both concern characterisation, which is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In an enable cell with reset or set, a short pulse while CLK is low and DE is low reached the transparent master only through Q, its external load and the enable mux. The master reloaded the old value, and the next edge undid the reset. A long pulse passes every table check, and Liberty cannot state a limit that depends on the load on Q.
+     - high
+     - The enable mux takes its hold input from the first output stage (b1), which has the stored polarity and no external load, never from Q or a storage node. The pulse width of RESET_B and SET_B is characterised with DE low and released at the recovery point.
+     - uptide_dfe_1 takes its hold input from b1 (cells/uptide_dfe_1.cdl). The bench for the cells with RESET_B or SET_B, with a shorter pulse that must lose the value, stands as ``plan:bench:short_async_pulse``.
+   * - R2
+     - Characterisation alone did not fit the CI time on a 2-core machine, before the block flow, the faults and the sign-off's own simulations were counted. The default ngspice step also put the fastest slew point outside the tolerance of the arcs check.
+     - high
+     - Every table runs in one single-threaded ngspice process that loads the models once, and rise and fall come from one run. A constraint search starts from the neighbouring grid point and stops after 4 runs. The step is set for accuracy first. The budget counts the block flow, the faults and the sign-off, and the block runs beside characterisation. The saving on select pins is replaced by the rule of S2.
+     - .ci/run prints the user, system and wall time of each stage and the estimate for a 2-core machine. The run count of the characteriser, with its unit test, stands as ``plan:characterisation:run_count``.
+   * - R3
+     - The platform's Metal2 tracks take seven phases under the cell's site grid. A narrow pin on one column had an on-track via in only one placement of seven, and an internal Metal2 strap beside the pin column covered a real track.
+     - medium
+     - Every signal pin spans at least 0.63 um in x, and cell Metal2 keeps 0.41 um clear of every pin's x-span. The block keeps the platform's tracks.
+     - ``uptide.pinaccess`` places a cell at all 7 phases in four orientations in OpenROAD and requires an access point for every pin. tests/test_pinaccess.py runs it on a kit cell and on hand-made cells just inside and just past the limit. OpenROAD also counts access points off the Metal2 tracks, so a 0.21 um pin passes it, and the 0.63 um span and 0.41 um clearance need a geometric check of their own on the finished cell. Our cell waits for its layout (``plan:layout:uptide_dfe_1``).
+   * - R4
+     - Where Q does not switch (removal, a select pin storing the held level), the limit is a cliff. A written bracket midpoint lands on the failing side about half the time when the sign-off simulates again with its own ramp and step.
+     - medium
+     - The characteriser writes the passing end of its final bracket plus a guard of max(5 ps, 5%), with the bracket narrower than the guard.
+     - Not built yet. It stands as ``plan:characterisation:cliff_guard``, with a unit test on a synthetic cliff and a case just past the guard.
+   * - R5
+     - Metal1 beside metal wider than the M1.e width over a longer parallel run needs the larger M1.e space. The rails are that wide, so a trunk at the minimum space along a rail breaks the rule, as does a trunk beside the wide Q bar of a _2 or _4 cell. No kit cell shows the pattern.
+     - medium
+     - uptide/rules.py gives spacing as a function of both widths and the parallel run (M1.b, M1.e, M1.f and the Metal2 equivalents), and the router and primitives use it.
+     - tests/test_rules.py, with spacing cases just below and just above each width and run threshold, and a router case with a trunk along a rail.
+   * - R6
+     - Yosys's dfflibmap has no target for an enable flop with reset or set, and OpenROAD's scan_replace turned some of our cells into scan cells or kit cells. The routed block then lacked several cells, central ones among them.
+     - high
+     - block/ gives the flow a DFF_MAP_FILE that maps the enable, enable-reset, enable-set and set flop types to our cells. One register of each cell that must stay unscanned is instantiated by name and kept out of scan insertion. scan_replace and execute_dft_plan run in hooks of the flow.
+     - The routed check of ``signoff run`` (the block uses every row cell), with a block test that lists how each cell entered the netlist. The block is not built yet and stands as ``uptide:routed:run``.
+   * - R7
+     - GDS is not committed, and CI built some cells after the block. On a fresh clone the flow then found LEF cells with no GDS and failed.
+     - medium
+     - .ci/run generates the GDS, LEF and extracted netlist of every cell before anything else.
+     - The stage order of .ci/run, which prints each stage as it starts.
+   * - R8
+     - With D on the diffusion of a mux TG, the capacitance of D depended strongly on DE. Liberty holds one value per pin.
+     - medium
+     - D and SI drive an input inverter, so every signal pin reaches gates only.
+     - The input inverter on D in cells/uptide_dfe_1.cdl. The bench that measures D with DE high and low stands as ``plan:bench:input_capacitance``, and the capacitance comparison of the arcs check waits for the Liberty files (``uptide:arcs:run``).
+   * - R9
+     - A Via1 landing widens the Metal1 of a trunk, and the gap to a trunk on the next track then fell under M1.b. With kit-sized clock and output stages the channel held fewer tracks than planned, and a wide series device did not fit in one finger.
+     - medium
+     - The pitch of a track that carries a via is derived from V1.a, V1.c and M1.b. Channel capacity is counted per column from the sized devices. Wide clock and output stages go to the cell ends, and wide devices are folded into fingers.
+     - Router unit tests: vias on adjacent tracks, and a channel just past a column's capacity, which must fail with the net named.
+   * - S1
+     - In a reset cell with CLK low and DE low, a short RESET_B pulse can end before the small slave feedback NAND has settled, so the slave and b1 return to the old value. A clock edge at the recovery time still copies the reset from the master, so search and bench pass, but with a later edge the master has reloaded the old value and the reset is lost at a legal width. Pulses while CLK is high are not measured at all, and there uptide_dfr_4 must flip its master through a small feedback NAND.
+     - high
+     - The characteriser also searches the width of RESET_B and SET_B with no clock edge near the release, in both clock phases, for every cell with set or reset. Q must stay asserted, and the largest width is written. The short-pulse bench gains the same cases.
+     - Not built yet. It stands as ``plan:characterisation:async_pulse_width`` and ``plan:bench:short_async_pulse``.
+   * - S2
+     - A select pin is searched at both data levels only where they differ at the fastest slew point. The mux TG passes 0 and 1 through devices that switch at different DE voltages, so the levels can look equal at the fastest slew and differ widely at the slowest. The written setup or hold is then optimistic for the level that was not searched.
+     - high
+     - Both data levels of DE and SE are searched at every point of the constraint table, and the worse is written.
+     - Not built yet. It stands as ``plan:characterisation:select_levels``.

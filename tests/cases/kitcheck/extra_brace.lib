@@ -1,0 +1,8 @@
+library (mock_extra_brace) {
+  cell (mock_dfp_1) {
+    pin (CLK) {
+      direction : input;
+    }
+    }
+  }
+}

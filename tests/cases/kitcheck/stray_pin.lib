@@ -1,0 +1,15 @@
+library (mock_stray_pin) {
+  cell (mock_dfp_1) {
+    pin (CLK) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+  }
+}

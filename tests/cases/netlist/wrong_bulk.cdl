@@ -1,0 +1,4 @@
+.SUBCKT inv A Y VDD VSS
+MN Y A VSS VDD sg13_lv_nmos w=0.42u l=0.13u
+MP Y A VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+.ENDS

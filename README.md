@@ -1,0 +1,132 @@
+# Uptide
+
+```
+make signoff    # builds the library and runs signoff run signoff/uptide.toml
+make test       # runs the unit tests
+```
+
+Each command does all of its set-up on a fresh machine. It creates the virtual environment `.venv` with `python3 -m venv .venv && .venv/bin/pip install -e '.[test]'` on first use, and `make signoff` then generates the GDS, LEF and extracted netlist of every cell before it calls the sign-off tool.
+
+The project needs these tools on PATH, and installs none of them itself except through `.ci/run`:
+
+| tool | used for |
+|---|---|
+| python3 (3.11 or later, with venv) | the generator, the kit check and the tests |
+| `signoff` | sign-off, and the extracted netlists (`signoff extract`); it is installed on the machine in /opt/signoff, not by this project |
+| KLayout, Magic, Netgen, ngspice | run by `signoff` for DRC, extraction, LVS and simulation |
+| OpenROAD | the pin access check |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` when PDK_ROOT is unset).
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, and the library is not signed off.
+
+## Design
+
+Uptide is a set of static flip-flops for IHP SG13G2 that the kit's sg13g2_stdcell does not offer: flops with clock enable, set-only flops and enable-plus-scan flops. They sit in the same CoreSite rows as the kit cells, abut them in either flip, and carry every view that a digital flow reads.
+
+Every cell is a static transmission-gate master-slave flop, positive-edge triggered, with a single output Q.
+
+- CLK drives one inverter and then a second, so the pin sees one small gate and both phases are sharp inside the cell.
+- D drives an input inverter, so every signal pin reaches gates only and its capacitance does not depend on DE.
+- The enable mux is a pair of TGs followed by a restoring inverter. Its hold input comes from the first stage of the output buffer, which has the stored polarity and carries no external load.
+- The master is transparent while CLK is low and the slave while CLK is high. Each latch has a TG, a forward gate and a clocked feedback gate.
+- Q is driven by a two-stage buffer from the slave, so no latch node sees the external load.
+
+Before a cell is drawn, `uptide.kitcheck` reads the kit's Liberty files and confirms that no kit cell has the same function at the same drive. Its table is doc/kit_coverage.md.
+
+## Cells
+
+Only uptide_dfe_1 has a schematic and a recipe. Its layout is not finished, because the channel router does not yet find a route for every net (see signoff/pending), so `make gds` stops on it. The other cells stand on signoff/pending until they are drawn.
+
+| cell | next state | asynchronous | release | built |
+|---|---|---|---|---|
+| uptide_dfe_1 | DE ? D : Q | none | first, central | schematic and recipe; layout not routed |
+| uptide_dfre_1 | DE ? D : Q | RESET_B low clears | first, central | no |
+| uptide_dfs_1 | D | SET_B low sets | first, central | no |
+| uptide_sdfre_1 | SE ? SI : (DE ? D : Q) | RESET_B low clears | first, central | no |
+| uptide_dfe_2 | DE ? D : Q | none | first | no |
+| uptide_dfre_2 | DE ? D : Q | RESET_B low clears | first | no |
+| uptide_dfse_1 | DE ? D : Q | SET_B low sets | first | no |
+| uptide_sdfe_1 | SE ? SI : (DE ? D : Q) | none | first | no |
+| uptide_dfr_4 | D | RESET_B low clears | first | no |
+| uptide_dfrs_1 | D | RESET_B and SET_B, reset wins | next | no |
+| uptide_sdfs_1 | SE ? SI : D | SET_B low sets | next | no |
+| uptide_dfe_4 | DE ? D : Q | none | next | no |
+| uptide_dfre_4 | DE ? D : Q | RESET_B low clears | next | no |
+
+The ports of uptide_dfe_1, in the order of its CDL:
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | clock, rising edge |
+| D | input | data |
+| DE | input | data enable, high loads D |
+| Q | output | stored value |
+| VDD | supply | power |
+| VSS | supply | ground |
+
+## Layout flow
+
+`python -m uptide.build` draws every cell of `uptide.cells.CELLS` in these steps:
+
+1. `uptide.rules` reads the kit's DRC rule table and layer map. A missing, unknown or garbled value stops the build with the rule's name.
+2. `uptide.template` gives the row template (rails, NWell and pSD edges, tie strips) as fixed numbers measured once from the kit's flop layouts by `uptide.measure_template`.
+3. `uptide.netlist` reads the hand-written CDL in cells/, which gives the devices, their sizes and their nets.
+4. `uptide.placer` orders the P and N devices into one row each, with shared diffusion, and aligns the gate columns that share a signal.
+5. `uptide.router` routes the channel between and over the rows on poly, Metal1 and Metal2. Every spacing comes from the rule table.
+6. The GDS goes to build/gds/CELL.gds and the LEF abstract to build/lef/CELL.lef.
+
+`signoff extract` then matches each layout with its schematic and writes build/extracted/CELL.spice. Every simulation of the project runs on that netlist.
+
+## Views
+
+| view | path | made by | committed |
+|---|---|---|---|
+| schematic | cells/CELL.cdl | hand-written | yes |
+| GDS | build/gds/CELL.gds | `make gds` | no |
+| LEF | lef/CELL.lef | `make lef` writes build/lef/CELL.lef | yes, and equal to the rebuilt one |
+| extracted netlist | build/extracted/CELL.spice | `make extract` | no |
+| Verilog | verilog/CELL.v | hand-written, function only for now | yes |
+| Liberty | lib/uptide_CORNER.lib | not built yet | |
+| datasheet | doc/datasheets/CELL.md | not built yet | |
+| kit coverage | doc/kit_coverage.md | `make kitcheck` | yes |
+
+The committed LEF is a `[[rebuilt]]` view, so sign-off fails when it differs from the one just built. After a change to the layout, copy build/lef/CELL.lef to lef/ and commit it with the change.
+
+## Make targets
+
+| target | action |
+|---|---|
+| venv | creates .venv and installs the package with its test extras |
+| gds, lef | runs the generator for every cell |
+| extract | `signoff extract` for every cell |
+| verilog | checks that every cell has its committed Verilog |
+| kitcheck | rewrites doc/kit_coverage.md (`python -m uptide.kitcheck --check` only compares) |
+| pinaccess | places each committed LEF in OpenROAD at every Metal2 track phase of the platform, in both flips, and requires an access point on every pin |
+| test | the unit tests |
+| signoff | builds every view, then `signoff run signoff/uptide.toml` |
+| check | builds every view, then the unit tests and `signoff run` |
+| clean | removes build/ |
+
+## Sign-off and the pending list
+
+signoff/uptide.toml includes signoff/uptide.limits.toml, which holds the kind, the kit, the corners and the storage rows. That file is locked. It is a copy of the shared lock, `signoff` compares the two on every run, and we never edit it. signoff/uptide.toml adds the cells, their paths, the rebuilt views and the planted faults.
+
+signoff/pending holds one row for each item that is not met or not built yet, as `NAME:CHECK[:ITEM]` followed by the reason.
+
+- Rows under `uptide:` are judged by `signoff run`. A failing item that one of them covers is printed as open, and the run ends in `SIGNOFF OPEN` instead of `SIGNOFF FAIL`.
+- A row under which nothing fails makes the run fail, so a row is removed in the same change that makes its item pass.
+- Rows under `plan:` are our own list of the cells, corners, views, faults, benches and characterisation rules of the plan that are not in the configuration yet. `signoff` does not judge them. When such a part joins signoff/uptide.toml, its `plan:` row goes, and an `uptide:` row takes its place only if the part still fails.
+
+## CI
+
+`.ci/run` installs what it uses (missing Debian packages and the virtual environment) and works with an empty HOME. It then runs these stages in order, and prints the user, system and wall time of each with an estimate for a 2-core machine:
+
+1. install
+2. GDS, LEF and extracted netlist of every cell, and the Verilog check
+3. unit tests (`make test`)
+4. kit check (`python -m uptide.kitcheck --check`)
+5. pin access
+6. signoff/pending, then `signoff run signoff/uptide.toml`
+
+The run fails when any stage fails, or when the sign-off ends in anything but `SIGNOFF PASS` or `SIGNOFF OPEN`.
