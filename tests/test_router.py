@@ -61,7 +61,8 @@ def test_dogleg_joins_two_tracks_with_a_metal1_jog():
         bench.router.route_net("B", b_ends)
 
     b = bench.router.route_net("B", b_ends, jog_sites=[3000])
-    assert b.jogs == 1 and b.jumpers == 0
+    # the branches themselves go up to Metal2, the jog between the tracks stays on Metal1
+    assert b.jogs == 1
     assert low in b.tracks and len(b.tracks) == 2
     top = max(b.tracks)
     jogs = [s for s in b.shapes if s.layer == METAL1 and s.x1 - s.x0 == bench.prims.m1_width
@@ -83,7 +84,8 @@ def test_branch_across_another_trunk_jumps_on_metal2():
     assert b.tracks == {high}
     assert b.jumpers >= 1
     metal2 = [s for s in b.shapes if s.layer == METAL2]
-    assert len([s for s in b.shapes if s.layer == VIA1]) == 2
+    # two vias for each branch that goes up to Metal2
+    assert len([s for s in b.shapes if s.layer == VIA1]) == 2 * b.jumpers
     assert any(s.y0 < low - half and s.y1 > low + half for s in metal2)
 
 
@@ -170,9 +172,6 @@ def test_route_all_routes_within_its_attempts():
     assert set(bench.router.route_all(two_nets(bench), attempts=2)) == {"A", "B"}
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="Router.options and the capacity message take min() over the empty terminal list, "
-                          "so the router stops with ValueError and names no net")
 def test_net_without_terminals_fails():
     with pytest.raises(RoutingError, match="net X"):
         Bench(2).router.route_net("X", [])

@@ -56,9 +56,9 @@ def build(name, cdl_dir=ROOT / "cells", rules=None, recipe=None):
                                                             for net in device.diffusion_nets()}
     inputs = [port for port in cell.ports if port in gate_only]
     pin_clearance = prims.m2_width // 2 + prims.m2_space + prims.m2_width // 2
-    # A pin whose neighbour joins its rows through Metal2 keeps that jumper out of its keep-out
+    # A pin whose neighbours join their rows through Metal2 keeps those branches out of its keep-out
     beside_metal2 = pin_clearance + prims.m2_width // 2 - (prims.m1_space + prims.m1_width // 2)
-    lengths = {port: pin_length + (beside_metal2 if port in getattr(recipe, "PINS_BESIDE_METAL2", ()) else 0)
+    lengths = {port: pin_length + (2 * beside_metal2 if port in getattr(recipe, "PINS_BESIDE_METAL2", ()) else 0)
                for port in inputs}
     placement = place(cell, recipe.GROUPS, rules, lengths, pin_length, reorder=getattr(recipe, "REORDER", True))
     width = placement.width
@@ -80,6 +80,7 @@ def build(name, cdl_dir=ROOT / "cells", rules=None, recipe=None):
     router = Router(plane, prims, channel, width, pin_length, pin_clearance)
     router.corridors = [(t.x, t.net) for t in terminals if t.kind == "diffusion"]
     router.gates = [(t.x, t.net) for t in terminals if t.kind == "gate"]
+    router.ports = set(cell.ports)
     by_net = {}
     for terminal in terminals:
         by_net.setdefault(terminal.net, []).append(terminal)

@@ -76,6 +76,7 @@ class Router:
         self.routes = {}
         self.corridors = []  # (x, net) of every diffusion terminal, whose branches cross the channel
         self.gates = []  # (x, net) of every gate terminal
+        self.ports = set()
         self._attached = {}
 
     # ATTACHMENTS
@@ -160,7 +161,7 @@ class Router:
             if shape.layer == METAL1:
                 for x, other in self.corridors:
                     if other != net and other not in self.routes and shape.x0 - reach < x < shape.x1 + reach:
-                        penalty += 1000
+                        penalty += 5
             elif shape.layer == POLY:
                 for x, other in self.gates:
                     if other != net and other not in self.routes and shape.x0 - pad_reach < x < shape.x1 + pad_reach:
@@ -212,13 +213,17 @@ class Router:
         toward_trunk = (y > terminal.strip.y1) if terminal.side == "n" else (y < terminal.strip.y0)
         if not toward_trunk:
             return None
+        # Metal2 first: a branch on Metal2 lets the trunks of other nets pass under it,
+        # as in a two-layer channel, where a Metal1 branch would close the channel
+        # A port keeps Metal1 branches, since its pin keeps Metal2 away.
+        found = []
+        shapes = self._jumper(terminal, y)
+        if terminal.net not in self.ports and self._metal2_clear(shapes) and self.plane.fits(*shapes):
+            found.append((10, shapes, 1))
         shapes = self._branch(terminal, y)
         if self.plane.fits(*shapes):
-            return (abs(y - terminal.strip.y1) // 100, shapes, 0)
-        shapes = self._jumper(terminal, y)
-        if self._metal2_clear(shapes) and self.plane.fits(*shapes):
-            return (100, shapes, 1)
-        return None
+            found.append((50 + abs(y - terminal.strip.y1) // 100, shapes, 0))
+        return min(found, key=lambda option: option[0], default=None)
 
     # TRUNKS
     def _trunk(self, net, y, x0, x1):
@@ -233,15 +238,15 @@ class Router:
             return min(xs) - half, max(xs) + half
         return min(s.x0 for s in shapes), max(s.x1 for s in shapes)
 
-    def _single(self, net, terminals, y, lift=None):
-        """Every terminal on one trunk at y; with `lift`, that row's diffusion terminals
-        reach the trunk through Metal2, which leaves the channel open to other trunks."""
+    def _single(self, net, terminals, y, straight=None):
+        """Every terminal on one trunk at y; with `straight`, that row's diffusion terminals
+        reach the trunk on Metal1, which leaves Metal2 free above them for another net."""
         shapes, cost, jumpers = [], 0, 0
         for terminal in terminals:
-            if lift and terminal.kind == "diffusion" and terminal.side == lift:
-                toward = (y > terminal.strip.y1) if lift == "n" else (y < terminal.strip.y0)
-                hop = self._jumper(terminal, y) if toward else None
-                found = (100, hop, 1) if hop and self._metal2_clear(hop) and self.plane.fits(*hop) else None
+            if straight and terminal.kind == "diffusion" and terminal.side == straight:
+                toward = (y > terminal.strip.y1) if straight == "n" else (y < terminal.strip.y0)
+                branch = self._branch(terminal, y) if toward else None
+                found = (60, branch, 0) if branch and self.plane.fits(*branch) else None
             else:
                 found = self.attach(terminal, y)
             if found is None:
@@ -254,7 +259,14 @@ class Router:
         trunk = self._trunk(net, y, x0, x1)
         if not self.plane.fits(trunk, *shapes):
             return None
-        return cost, [trunk] + shapes, jumpers, 0
+        return cost + self._track_cost(trunk), [trunk] + shapes, jumpers, 0
+
+    def _track_cost(self, trunk):
+        """Trunk length on a middle track, which is the only kind that takes a pad."""
+        y = (trunk.y0 + trunk.y1) // 2
+        if y in (self.channel.tracks[0], self.channel.tracks[-1]):
+            return 0
+        return (trunk.x1 - trunk.x0) // 200
 
     def _jog(self, net, x, y_a, y_b):
         half = self.prims.m1_width // 2
@@ -267,7 +279,7 @@ class Router:
         right = [t for t in terminals if t.x >= split]
         if not left or not right:
             return None
-        shapes, cost, jumpers = [], 1000, 0
+        shapes, cost, jumpers = [], 100, 0
         for group, y in ((left, y_left), (right, y_right)):
             for terminal in group:
                 found = self.attach(terminal, y)
@@ -283,6 +295,7 @@ class Router:
             on_track = [s for s in shapes if s.layer == METAL1 and s.y0 <= y <= s.y1]
             x0, x1 = self._extent(on_track, group)
             trunks.append(self._trunk(net, y, min(x0, split - half), max(x1, split + half)))
+        cost += sum(self._track_cost(trunk) for trunk in trunks)
         if self.plane.fits(jog, *trunks, *shapes):
             return cost, trunks + [jog] + shapes, jumpers, 1
         # a jog that would cross other trunks goes up to Metal2 instead
@@ -294,6 +307,8 @@ class Router:
 
     def options(self, net, terminals, jog_sites=(), pin_height=None, limit=None):
         """Legal routes of a net, cheapest first: single tracks, then doglegs."""
+        if not terminals:
+            raise RoutingError(f"net {net}: no terminals to route")
         terminals = sorted(terminals, key=lambda t: t.x)
         self._attached = {}
         found = []
@@ -306,13 +321,17 @@ class Router:
                     option = self._with_pin(net, option, pin_height)
                 if option:
                     found.append(option + ({y},))
-        if not found:
-            low, high = min(t.x for t in terminals), max(t.x for t in terminals)
+        low, high = min(t.x for t in terminals), max(t.x for t in terminals)
+        # A long net may also run on an edge track, where no pad fits, and jog to a
+        # middle track only near its pads.
+        edges = (self.channel.tracks[0], self.channel.tracks[-1])
+        long_net = high - low > 2 * self.prims.pitch_break
+        if not found or long_net:
             doglegs = []
             for split in [x for x in jog_sites if low < x < high]:
                 for y_left in self.channel.tracks:
                     for y_right in self.channel.tracks:
-                        if y_left == y_right:
+                        if y_left == y_right or found and y_left not in edges and y_right not in edges:
                             continue
                         option = self._dogleg(net, terminals, y_left, y_right, split)
                         if option and pin_height:
@@ -376,30 +395,55 @@ class Router:
             return best[0], best[1], best[2][:breadth]
 
         def step(remaining):
+            """True when every remaining net routes, else the set of routed nets that the
+            failure depends on, so the search can jump back past unrelated choices."""
             nonlocal tried
             if not remaining:
                 return True
             net, terminals, found = choose(remaining)
             depth = len(nets) - len(remaining)
-            if not found and depth > deepest[0]:
-                deepest[:] = [depth, self._capacity_message(net, terminals)]
-                self.stuck = list(self.plane.shapes)
+            if not found:
+                if depth > deepest[0]:
+                    deepest[:] = [depth, self._capacity_message(net, terminals)]
+                    self.stuck = list(self.plane.shapes)
+                return self._blockers(net, terminals)
             rest = [item for item in remaining if item[0] != net]
+            conflict = set()
             for option in found:
                 if tried >= attempts:
-                    return False
+                    return conflict | {net}
                 tried += 1
                 mark = self.mark()
                 self.commit(net, option)
-                if step(rest):
+                result = step(rest)
+                if result is True:
                     return True
                 self.restore(mark)
-            return False
+                if net not in result:
+                    return result
+                conflict |= result - {net}
+            return conflict | self._blockers(net, terminals)
 
-        if not step(list(nets)):
+        if step(list(nets)) is not True:
             reason = deepest[1] or f"no route found in {attempts} attempts"
             raise RoutingError(f"{reason} (search stopped after {tried} attempts)")
         return self.routes
+
+    def _blockers(self, net, terminals):
+        """Routed nets with channel metal over the x-span of a net's terminals."""
+        if not terminals:
+            return set()
+        low, high = min(t.x for t in terminals), max(t.x for t in terminals)
+        reach = self.prims.pad + self.prims.m1_space
+        found = set()
+        for other, route in self.routes.items():
+            if other == net:
+                continue
+            for shape in route.shapes:
+                if shape.x0 < high + reach and low - reach < shape.x1 and shape.layer in (METAL1, METAL2, POLY):
+                    found.add(other)
+                    break
+        return found
 
     def _capacity_message(self, net, terminals):
         low, high = min(t.x for t in terminals), max(t.x for t in terminals)
@@ -431,14 +475,17 @@ class Router:
         """
         anchors = [s for s in shapes if s.layer == METAL1 and (s.y0 + s.y1) // 2 in self.channel.tracks]
         metal2 = [s for s in self.plane.shapes + shapes if s.layer == METAL2]
-        for avoid_gates in (True, False):
-            for top in (True, False):
-                pin = self._pin_at(net, shapes, height, anchors, metal2, avoid_gates, top)
-                if pin is not None:
-                    return pin
+        # First try a place that leaves the diffusion contacts of other nets room for a
+        # Metal2 branch outside the pin's keep-out.
+        for room in (self.pin_clearance + self.prims.m2_width // 2, 0):
+            for avoid_gates in (True, False):
+                for top in (True, False):
+                    pin = self._pin_at(net, shapes, height, anchors, metal2, avoid_gates, top, room)
+                    if pin is not None:
+                        return pin
         return None
 
-    def _pin_at(self, net, shapes, height, anchors, metal2, avoid_gates, top):
+    def _pin_at(self, net, shapes, height, anchors, metal2, avoid_gates, top, room=0):
         length = self.pin_length
         half = self.prims.m1_width // 2
         # a pin kept off other nets' gate columns leaves their pads room on the next track
@@ -450,27 +497,32 @@ class Router:
             if top and y == anchor_y:
                 continue
             middle = (anchor.x0 + anchor.x1) // 2
-            reach = length + anchor.x1 - anchor.x0
+            # with room asked for, the trunk may run on past its anchor to reach the pin
+            reach = length + anchor.x1 - anchor.x0 + (length if room else 0)
             for shift in sorted(range(-reach, reach + 1, 5), key=abs):
                 x0 = middle - length // 2 + shift
                 x0 -= x0 % 5
                 x1 = x0 + length
                 if x0 < self.prims.m1_space // 2 or x1 > self.width - self.prims.m1_space // 2:
                     continue
-                if min(x1, anchor.x1) - max(x0, anchor.x0) < 2 * half:
+                if not room and min(x1, anchor.x1) - max(x0, anchor.x0) < 2 * half:
                     continue
                 if any(m.x0 < x1 + self.pin_clearance and x0 - self.pin_clearance < m.x1 for m in metal2):
                     continue
                 # A pin never covers another net's diffusion terminal, whose branch must cross
                 # the channel there on Metal1 (Metal2 keeps clear of pins).
-                if any(other != net and x0 - reach_x < x < x1 + reach_x for x, other in self.corridors):
+                if any(other != net and x0 - max(reach_x, room) < x < x1 + max(reach_x, room)
+                       for x, other in self.corridors):
                     continue
                 if avoid_gates and any(other != net and x0 - gate_reach < x < x1 + gate_reach
                                        for x, other in self.gates):
                     continue
                 metal = [box(METAL1, (x0 + x1) // 2, y, length, height, net)]
+                strap_x = min(max(middle, x0 + half), x1 - half)
+                if not anchor.x0 + half <= strap_x <= anchor.x1 - half:
+                    low, high = sorted((strap_x, middle))
+                    metal.append(Rect(METAL1, low - half, anchor_y - half, high + half, anchor_y + half, net))
                 if y != anchor_y:
-                    strap_x = min(max(middle, max(x0, anchor.x0) + half), min(x1, anchor.x1) - half)
                     low, high = sorted((anchor_y, y))
                     metal.append(Rect(METAL1, strap_x - half, low, strap_x + half, high, net))
                 if self.plane.fits(*metal, *shapes):
