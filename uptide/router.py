@@ -313,10 +313,10 @@ class Router:
         self._attached = {}
         found = []
         sides = {t.side for t in terminals if t.kind == "diffusion"}
-        lifts = [None] + (["p", "n"] if sides == {"p", "n"} else [])
+        straights = [None] + (["p", "n"] if sides == {"p", "n"} else [])
         for y in self.channel.tracks:
-            for lift in lifts:
-                option = self._single(net, terminals, y, lift)
+            for straight in straights:
+                option = self._single(net, terminals, y, straight)
                 if option and pin_height:
                     option = self._with_pin(net, option, pin_height)
                 if option:
