@@ -177,14 +177,15 @@ class Router:
                     return False
         return True
 
-    def attach(self, terminal, y):
-        """Cheapest legal way to join a terminal to a trunk at y: (cost, shapes, jumpers)."""
-        key = (terminal.net, terminal.x, terminal.kind, terminal.side, y, len(self.plane.shapes))
+    def attach(self, terminal, y, metal1_only=False):
+        """Cheapest legal way to join a terminal to a trunk at y: (cost, shapes, jumpers).
+        With `metal1_only`, a diffusion terminal takes no Metal2 branch."""
+        key = (terminal.net, terminal.x, terminal.kind, terminal.side, y, metal1_only, len(self.plane.shapes))
         if key not in self._attached:
-            self._attached[key] = self._attach(terminal, y)
+            self._attached[key] = self._attach(terminal, y, metal1_only)
         return self._attached[key]
 
-    def _attach(self, terminal, y):
+    def _attach(self, terminal, y, metal1_only=False):
         if terminal.kind == "gate":
             options = []
             for cost, shapes in self._pads(terminal, y):
@@ -217,9 +218,10 @@ class Router:
         # as in a two-layer channel, where a Metal1 branch would close the channel
         # A port keeps Metal1 branches, since its pin keeps Metal2 away.
         found = []
-        shapes = self._jumper(terminal, y)
-        if terminal.net not in self.ports and self._metal2_clear(shapes) and self.plane.fits(*shapes):
-            found.append((10, shapes, 1))
+        if not metal1_only and terminal.net not in self.ports:
+            shapes = self._jumper(terminal, y)
+            if self._metal2_clear(shapes) and self.plane.fits(*shapes):
+                found.append((10, shapes, 1))
         shapes = self._branch(terminal, y)
         if self.plane.fits(*shapes):
             found.append((50 + abs(y - terminal.strip.y1) // 100, shapes, 0))
@@ -243,12 +245,7 @@ class Router:
         reach the trunk on Metal1, which leaves Metal2 free above them for another net."""
         shapes, cost, jumpers = [], 0, 0
         for terminal in terminals:
-            if straight and terminal.kind == "diffusion" and terminal.side == straight:
-                toward = (y > terminal.strip.y1) if straight == "n" else (y < terminal.strip.y0)
-                branch = self._branch(terminal, y) if toward else None
-                found = (60, branch, 0) if branch and self.plane.fits(*branch) else None
-            else:
-                found = self.attach(terminal, y)
+            found = self.attach(terminal, y, metal1_only=terminal.side == straight)
             if found is None:
                 return None
             cost += found[0]
@@ -431,8 +428,6 @@ class Router:
 
     def _blockers(self, net, terminals):
         """Routed nets with channel metal over the x-span of a net's terminals."""
-        if not terminals:
-            return set()
         low, high = min(t.x for t in terminals), max(t.x for t in terminals)
         reach = self.prims.pad + self.prims.m1_space
         found = set()
@@ -447,15 +442,9 @@ class Router:
 
     def _capacity_message(self, net, terminals):
         low, high = min(t.x for t in terminals), max(t.x for t in terminals)
-        crowded = []
-        for other, route in self.routes.items():
-            for shape in route.shapes:
-                if shape.layer == METAL1 and shape.x0 < high and low < shape.x1 and \
-                        self.channel.tracks[0] - 100 <= (shape.y0 + shape.y1) // 2 <= self.channel.tracks[-1] + 100:
-                    crowded.append(other)
-                    break
+        crowded = sorted(self._blockers(net, terminals))
         return (f"net {net}: no track is free from x = {low / 1000:.3f} to {high / 1000:.3f} um "
-                f"({len(self.channel.tracks)} tracks, already taken there by {', '.join(sorted(crowded)) or 'nothing'})")
+                f"({len(self.channel.tracks)} tracks, already taken there by {', '.join(crowded) or 'nothing'})")
 
     # PINS
     def _with_pin(self, net, option, height):

@@ -20,7 +20,7 @@ The latches are staggered: each clock column pairs the P device of one transmiss
 
 ## What stops the route
 
-The nets over the master-slave junction are clkn, clkp, b1 (the hold input of the mux, which runs from the output stage back to the mux), m, m_n and d. That is 6 nets on 6 tracks, and m and m_n both need a pad there, on one of the 4 middle tracks. The search (fewest routes first, with back-jumping over unrelated choices) ends with `net m_n: no track is free from x = 7.630 to 11.905 um` after 59 attempts in 106 s of CPU.
+The nets over the master-slave junction are clkn, clkp, b1 (the hold input of the mux, which runs from the output stage back to the mux), m, m_n and d. That is 6 nets on 6 tracks, and m and m_n both need a pad there, on one of the 4 middle tracks. The search (fewest routes first, with back-jumping over unrelated choices) ends with `net m_n: no track is free from x = 7.630 to 11.905 um` after 64 attempts in 128 s of CPU.
 
 Changes tried along the way, each with several net orders, that still left some net without a track:
 
