@@ -19,28 +19,28 @@ MN_MUXD x DE dn VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 MP_MUXD x deb dn VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 MN_MUXH x deb b1 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 MP_MUXH x DE b1 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-MN_D d x VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-MP_D d x VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MN_D dm x VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_D dm x VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 
 * MASTER, transparent while CLK is low
-MN_MTG m clkn d VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-MP_MTG m clkp d VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MN_MTG m clkn dm VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_MTG m clkp dm VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 MN_MN m_n m VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 MP_MN m_n m VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-MN_MFC m clkp mf_n VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-MN_MFD mf_n m_n VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-MP_MFC m clkn mf_p VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-MP_MFD mf_p m_n VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MN_MFC mf_n clkp VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MN_MFD m m_n mf_n VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_MFC mf_p clkn VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MP_MFD m m_n mf_p VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 
 * SLAVE, transparent while CLK is high
 MN_STG s clkp m_n VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 MP_STG s clkn m_n VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 MN_SN s_n s VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 MP_SN s_n s VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-MN_SFC s clkn sf_n VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-MN_SFD sf_n s_n VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-MP_SFC s clkp sf_p VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-MP_SFD sf_p s_n VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MN_SFC sf_n clkn VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MN_SFD s s_n sf_n VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP_SFC sf_p clkp VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+MP_SFD s s_n sf_p VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 
 * OUTPUT STAGES
 MN_B1 b1 s_n VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1

@@ -520,7 +520,6 @@ puts "OBS [llength [$master getObstructions]]"
 
 # THE GENERATED CELL
 
-@pytest.mark.xfail(raises=RoutingError, strict=True, reason="the router does not yet finish uptide_dfe_1")
 def test_dfe_1(rules):
     layout = build("uptide_dfe_1")
     macro = read(lef.text(layout, rules))

@@ -95,7 +95,15 @@ def build(name, cdl_dir=ROOT / "cells", rules=None, recipe=None):
         xs = [t.x for t in by_net[net]]
         return max(xs) - min(xs)
 
+    tracks = getattr(recipe, "TRACKS", {})
+    for net, indices in tracks.items():
+        if net not in by_net:
+            raise RoutingError(f"{name}: the recipe gives tracks to {net}, which has no terminals")
+        if any(not 0 <= index < len(channel.tracks) for index in indices):
+            raise RoutingError(f"{name}: the recipe gives {net} a track outside the {len(channel.tracks)} of the channel")
+        router.allowed[net] = {channel.tracks[index] for index in indices}
     first = [net for net in recipe.NET_ORDER if net in by_net]
+    first += [net for net in tracks if net not in first]
     rest = sorted((net for net in by_net if net not in first), key=lambda net: (-span(net), net))
     pin_height = prims.landing[0]
     order = []
@@ -105,6 +113,8 @@ def build(name, cdl_dir=ROOT / "cells", rules=None, recipe=None):
         order.append((net, by_net[net]))
     router.route_all(order, jog_sites, {port: pin_height for port in ports}, fixed=len(first))
 
+    plane.fill_notches(METAL1, prims.m1_width)
+    plane.fill_notches(METAL2, prims.m2_width)
     shapes = list(plane.shapes)
     pins = {}
     for port in ports:

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 from uptide import template
+from uptide.netlist import SUPPLIES
 
 # Layers by the kit's names; GDS numbers come from the layer map through rules
 ACTIV = "Activ.drawing"
@@ -138,12 +139,59 @@ class Plane:
                 if shape.overlaps(other) or found < needed:
                     return Conflict(shape, other, needed, found)
                 continue
-            if shape.net and shape.net == other.net:
+            # cuts of one net keep their spacing too
+            if shape.net and shape.net == other.net and (shape.layer not in (VIA1, CONT) or shape == other):
                 continue
             found, _ = shape.gap(other)
             if shape.touches(other) or found < needed:
                 return Conflict(shape, other, needed, found)
         return None
+
+    def fill_notches(self, layer, min_width, rounds=20):
+        """Join pieces of one net that stand closer than the spacing rule.
+
+        The deck measures space and notches on merged metal, so two pieces of one
+        net that nearly touch fail M1.b or M2.b. Each gap gets a filler at least
+        `min_width` across where no other net is in the way. A gap still open after
+        `rounds` passes, or a filler that would come too close to another net,
+        stops the build with its place. Returns the fillers added.
+        """
+        import klayout.db as db
+
+        added = []
+        for _ in range(rounds):
+            fillers = []
+            for net in sorted({shape.net for shape in self.shapes if shape.layer == layer and shape.net}):
+                region = db.Region()
+                for shape in self.shapes:
+                    if shape.layer == layer and shape.net == net:
+                        region.insert(db.Box(shape.x0, shape.y0, shape.x1, shape.y1))
+                region.merge()
+                space = self.needed(Rect(layer, 0, 0, min_width, min_width), Rect(layer, 0, 0, min_width, min_width))
+                pairs = list(region.space_check(space, False, db.Metrics.Projection).each())
+                pairs += list(region.notch_check(space, False, db.Metrics.Projection).each())
+                if not pairs:
+                    pairs = list(region.space_check(space).each()) + list(region.notch_check(space).each())
+                for pair in pairs:
+                    box = pair.bbox()
+                    fillers.append(self._filler(layer, net, box.left, box.bottom, box.right, box.top, min_width))
+            if not fillers:
+                return added
+            for filler in fillers:
+                conflict = self.conflict(filler)
+                if conflict is not None:
+                    raise ValueError(f"{layer}: a gap in net {filler.net} can't be filled: {conflict}")
+                self.add(filler, check=False)
+                added.append(filler)
+        raise ValueError(f"{layer}: gaps of one net still open after {rounds} passes of fillers")
+
+    def _filler(self, layer, net, x0, y0, x1, y1, min_width):
+        grid = self.rules.nm("grid")
+        grow_x = max(0, min_width - (x1 - x0) + 1) // 2
+        grow_y = max(0, min_width - (y1 - y0) + 1) // 2
+        x0, y0 = (x0 - grow_x) // grid * grid, (y0 - grow_y) // grid * grid
+        x1, y1 = -(-(x1 + grow_x) // grid) * grid, -(-(y1 + grow_y) // grid) * grid
+        return Rect(layer, x0, y0, x1, y1, net)
 
     def fits(self, *shapes):
         for index, shape in enumerate(shapes):
@@ -273,8 +321,9 @@ class Primitives:
         length = max(high - low, -(-self.m2_area // self.m2_width))
         length = self.rules.snap_nm(length)
         grow = length - (high - low)
-        low -= grow // 2
-        high += grow - grow // 2
+        grid = self.rules.nm("grid")
+        low -= -(-(grow // 2) // grid) * grid
+        high = low + length
         return Rect(METAL2, x - self.m2_width // 2, low, x + self.m2_width // 2, high, net)
 
 
@@ -369,6 +418,11 @@ def draw_rows(placement, rules, prims):
                 shapes.append(Rect(ACTIV, column.x - half_gate, low, column.x + half_gate, high, f"{row}{column.x}"))
 
     # DIFFUSION
+    rows = {}
+    for row in ("p", "n"):
+        devices = [column.device(row) for column in placement.columns if column.device(row) is not None]
+        low, high = geometry.span(min(devices, key=lambda device: device.width))
+        rows[row] = len(prims.contact_rows(low, high, from_top=(row == "p")))
     for region in placement.diffusions:
         widths = [geometry.span(device) for device in (region.left, region.right) if device is not None]
         narrow = min(widths, key=lambda span: span[1] - span[0])
@@ -387,6 +441,10 @@ def draw_rows(placement, rules, prims):
         centres = prims.contact_rows(narrow[0], narrow[1], from_top=(region.row == "p"))
         if not centres:
             raise ValueError(f"diffusion of {region.net} at x = {x} is too narrow for a contact")
+        # Inside the cell a wide device keeps the contacts of the narrowest one, so its
+        # strip leaves the channel tracks free. Outputs keep every contact.
+        if region.net in SUPPLIES or region.net not in placement.cell.ports:
+            centres = centres[:rows[region.row]]
         shapes += prims.contacts(x, centres, region.net)
         strip = prims.contact_strip(x, centres, region.net)
         rail = {"n": "VSS", "p": "VDD"}[region.row]

@@ -194,7 +194,10 @@ def place(cell, groups, rules, pins=(), pin_length=0, reorder=True):
         breaks += broken
         gaps.append(x - xs[-1])
         xs.append(x)
-    start = rules.snap_nm(prims.diffusion_end + prims.activ_space // 2)
+    # Activ keeps half the Activ space from the cell edge, and the pSD enclosure inside
+    # the pSD that the template draws past the edge
+    edge_gap = max(prims.activ_space // 2, rules.nm("pSD_c") - template.PSD_PAST)
+    start = rules.snap_nm(prims.diffusion_end + edge_gap)
 
     _position(columns, gaps, start)
     diffusions = _diffusions(columns, prims, needs_contact)
@@ -208,13 +211,16 @@ def place(cell, groups, rules, pins=(), pin_length=0, reorder=True):
         else:
             break
         index, extra = stretch
-        gaps[index] += rules.snap_nm(extra)
+        if index < 0:
+            start += rules.snap_nm(extra)
+        else:
+            gaps[index] += rules.snap_nm(extra)
         _position(columns, gaps, start)
         diffusions = _diffusions(columns, prims, needs_contact)
     else:
         raise PlacementError(f"{cell.name}: pins found no room after {4 * len(columns)} widenings")
 
-    right_edge = columns[-1].x + prims.diffusion_end + prims.activ_space // 2
+    right_edge = columns[-1].x + prims.diffusion_end + edge_gap
     # An output at the right end gets its pin to the right of the last gate
     for region in diffusions:
         if region.right is None and region.net in cell.ports and region.x1 == max(d.x1 for d in diffusions):
@@ -301,6 +307,9 @@ def _pin_room(port, columns, diffusions, prims, pin_length, claims):
         inside.sort(key=lambda k: (abs(k - index + 0.5), k))
         if inside:
             option = (inside[0], deficit)
+        elif not lefts:
+            # a pin held by the cell's left end moves the whole row
+            option = (-1, deficit)
         else:
             # a contact midway between two gates moves by half the widening
             beside = [k for k in (index, index - 1) if 0 <= k < len(columns) - 1]

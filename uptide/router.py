@@ -77,6 +77,7 @@ class Router:
         self.corridors = []  # (x, net) of every diffusion terminal, whose branches cross the channel
         self.gates = []  # (x, net) of every gate terminal
         self.ports = set()
+        self.allowed = {}  # net: the track centres its trunks may take, from the recipe
         self._attached = {}
 
     # ATTACHMENTS
@@ -204,6 +205,8 @@ class Router:
                 for y_pad in self.channel.tracks:
                     if y_pad == y or (terminal.side == "n" and y_pad > y) or (terminal.side == "p" and y_pad < y):
                         continue
+                    if abs(y_pad - y) < self.prims.via + self.prims.via_space:
+                        continue
                     shapes = self._gate_jumper(terminal, y_pad, y)
                     if self._metal2_clear(shapes) and self.plane.fits(*shapes):
                         # Short poly first, which leaves the middle of the channel free
@@ -218,13 +221,22 @@ class Router:
         # as in a two-layer channel, where a Metal1 branch would close the channel
         # A port keeps Metal1 branches, since its pin keeps Metal2 away.
         found = []
-        if not metal1_only and terminal.net not in self.ports:
+        # Next to the strip the two vias would stand closer than V1.b, or their landings
+        # closer than M1.b
+        _, via_y = self._strip_landing(terminal)
+        short, long = self.prims.landing
+        far = abs(via_y - y) >= max(self.prims.via + self.prims.via_space,
+                                    long // 2 + self.prims.m1_space + short // 2)
+        if far and not metal1_only and terminal.net not in self.ports:
             shapes = self._jumper(terminal, y)
             if self._metal2_clear(shapes) and self.plane.fits(*shapes):
                 found.append((10, shapes, 1))
         shapes = self._branch(terminal, y)
         if self.plane.fits(*shapes):
-            found.append((50 + abs(y - terminal.strip.y1) // 100, shapes, 0))
+            # a branch to the track next to its row closes no other track
+            crossed = [track for track in self.channel.tracks
+                       if terminal.strip.y1 < track < y or y < track < terminal.strip.y0]
+            found.append((50 + abs(y - terminal.strip.y1) // 100 if crossed else 5, shapes, 0))
         return min(found, key=lambda option: option[0], default=None)
 
     # TRUNKS
@@ -296,6 +308,8 @@ class Router:
         if self.plane.fits(jog, *trunks, *shapes):
             return cost, trunks + [jog] + shapes, jumpers, 1
         # a jog that would cross other trunks goes up to Metal2 instead
+        if abs(y_left - y_right) < self.prims.via + self.prims.via_space:
+            return None
         hop = self.prims.via1(split, y_left, net, along_x=True) + self.prims.via1(split, y_right, net, along_x=True)
         hop.append(self.prims.jumper(split, y_left, y_right, net))
         if self._metal2_clear(hop) and self.plane.fits(*hop, *trunks, *shapes):
@@ -311,7 +325,8 @@ class Router:
         found = []
         sides = {t.side for t in terminals if t.kind == "diffusion"}
         straights = [None] + (["p", "n"] if sides == {"p", "n"} else [])
-        for y in self.channel.tracks:
+        tracks = [y for y in self.channel.tracks if y in self.allowed.get(net, self.channel.tracks)]
+        for y in tracks:
             for straight in straights:
                 option = self._single(net, terminals, y, straight)
                 if option and pin_height:
@@ -326,8 +341,8 @@ class Router:
         if not found or long_net:
             doglegs = []
             for split in [x for x in jog_sites if low < x < high]:
-                for y_left in self.channel.tracks:
-                    for y_right in self.channel.tracks:
+                for y_left in tracks:
+                    for y_right in tracks:
                         if y_left == y_right or found and y_left not in edges and y_right not in edges:
                             continue
                         option = self._dogleg(net, terminals, y_left, y_right, split)

@@ -1,22 +1,31 @@
 # Columns in placement order, each a (P device, N device) pair; None leaves the row
-# empty under that column. The P and N rows of the mux and of both latches are
-# staggered so that every column carries one gate signal: the clock columns pair
-# the P device of one transmission gate with the N device of the other, and the
-# remaining devices stand alone. No poly line is then cut in the channel.
-# The mux sits at the left end, so the clock trunks do not pass its pins, and the
-# output stage at the right end.
+# empty under that column. In each latch the P row runs input, transmission gate,
+# feedback data gate and feedback clock gate, and the N row the same devices in the
+# opposite order, so every column carries one gate signal on one poly line.
 GROUPS = [
     [("MP_DEB", "MN_DEB"), ("MP_DN", "MN_DN"), ("MP_MUXD", None), ("MP_MUXH", "MN_MUXD"), (None, "MN_MUXH")],
     [("MP_CLKN", "MN_CLKN"), ("MP_CLKP", "MN_CLKP")],
-    [("MP_D", "MN_D"), ("MP_MFD", None), ("MP_MFC", "MN_MTG"), ("MP_MTG", "MN_MFC"), (None, "MN_MFD")],
-    [("MP_MN", "MN_MN"), (None, "MN_SFD"), ("MP_STG", "MN_SFC"), ("MP_SFC", "MN_STG"), ("MP_SFD", None),
-     ("MP_SN", "MN_SN")],
+    [("MP_D", "MN_D"), ("MP_MTG", "MN_MFC"), ("MP_MFD", "MN_MFD"), ("MP_MFC", "MN_MTG")],
+    [("MP_MN", "MN_MN"), ("MP_STG", "MN_SFC"), ("MP_SFD", "MN_SFD"), ("MP_SFC", "MN_STG"), ("MP_SN", "MN_SN")],
     [("MP_B1", "MN_B1"), ("MP_Q", "MN_Q")],
 ]
 REORDER = False
 
 # Nets routed first, in this order; the search picks the rest by fewest routes
 NET_ORDER = ["CLK"]
+
+# Channel tracks by index from the N row. b1 crosses both latches on the top track,
+# which takes no pad, and drops to the next track only at the output stage. The
+# latch nodes m and s reach their inverters from the bottom track, whose Via1
+# landings sit over the uncontacted feedback nodes, and so leave m_n its track.
+TRACKS = {
+    "b1": [5, 4],
+    "clkp": [2, 3, 4],
+    "clkn": [2, 3, 4],
+    "m_n": [1],
+    "m": [0, 2, 3],
+    "s": [0, 2, 3],
+}
 
 # clkn and clkp join their rows through Metal2 on either side of the CLK pin
 PINS_BESIDE_METAL2 = ["CLK"]
