@@ -45,6 +45,8 @@ kitcheck: venv
 
 pinaccess: have-cells
 	@for cell in $(CELLS); do \
+	  echo "$(PYTHON) -m uptide.pingeometry lef/$$cell.lef"; \
+	  $(PYTHON) -m uptide.pingeometry lef/$$cell.lef || exit 1; \
 	  echo "$(PYTHON) -m uptide.pinaccess lef/$$cell.lef"; \
 	  $(PYTHON) -m uptide.pinaccess lef/$$cell.lef || exit 1; \
 	done

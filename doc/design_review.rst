@@ -28,7 +28,7 @@ Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Ca
      - The platform's Metal2 tracks take seven phases under the cell's site grid. A narrow pin on one column had an on-track via in only one placement of seven, and an internal Metal2 strap beside the pin column covered a real track.
      - medium
      - Every signal pin spans at least 0.63 um in x, and cell Metal2 keeps 0.41 um clear of every pin's x-span. The block keeps the platform's tracks.
-     - ``uptide.pinaccess`` places a cell at all 7 phases in four orientations in OpenROAD and requires an access point for every pin. tests/test_pinaccess.py runs it on a kit cell and on hand-made cells just inside and just past the limit. OpenROAD also counts access points off the Metal2 tracks, so a 0.21 um pin passes it, and the 0.63 um span and 0.41 um clearance need a geometric check of their own on the finished cell. Our cell waits for its layout (``plan:layout:uptide_dfe_1``).
+     - ``uptide.pinaccess`` places a cell at all 7 phases in four orientations in OpenROAD and requires an access point for every pin. tests/test_pinaccess.py runs it on a kit cell and on hand-made cells just inside and just past the limit. OpenROAD also counts access points off the Metal2 tracks, so a 0.21 um pin passes it, and ``uptide.pingeometry`` therefore checks the 0.63 um span and the 0.41 um clearance on every committed LEF, with tests/test_pingeometry.py holding cases just past each limit. .ci/run runs both on lef/uptide_dfe_1.lef, where all 4 signal pins have access points in all 28 placements and keep the span and the clearance.
    * - R4
      - Where Q does not switch (removal, a select pin storing the held level), the limit is a cliff. A written bracket midpoint lands on the failing side about half the time when the sign-off simulates again with its own ramp and step.
      - medium
@@ -58,7 +58,7 @@ Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Ca
      - A Via1 landing widens the Metal1 of a trunk, and the gap to a trunk on the next track then fell under M1.b. With kit-sized clock and output stages the channel held fewer tracks than planned, and a wide series device did not fit in one finger.
      - medium
      - The pitch of a track that carries a via is derived from V1.a, V1.c and M1.b. Channel capacity is counted per column from the sized devices. Wide clock and output stages go to the cell ends, and wide devices are folded into fingers.
-     - Router unit tests: vias on adjacent tracks, and a channel just past a column's capacity, which must fail with the net named.
+     - Router unit tests: vias on adjacent tracks, and a channel just past a column's capacity, which must fail with the net named. In uptide_dfe_1 the wide clock and first output devices keep the narrow rows' single contact row, so the 6 tracks stay free across the latches, and the drc check of ``signoff run`` passes on it.
    * - S1
      - In a reset cell with CLK low and DE low, a short RESET_B pulse can end before the small slave feedback NAND has settled, so the slave and b1 return to the old value. A clock edge at the recovery time still copies the reset from the master, so search and bench pass, but with a later edge the master has reloaded the old value and the reset is lost at a legal width. Pulses while CLK is high are not measured at all, and there uptide_dfr_4 must flip its master through a small feedback NAND.
      - high

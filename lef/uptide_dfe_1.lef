@@ -6,7 +6,7 @@ MACRO uptide_dfe_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN uptide_dfe_1 0 0 ;
-  SIZE 15.36 BY 3.78 ;
+  SIZE 14.88 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
@@ -16,7 +16,7 @@ MACRO uptide_dfe_1
       ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.22 1.245 5.85 1.455 ;
+        RECT 4.77 1.245 5.4 1.455 ;
     END
   END CLK
   PIN D
@@ -26,7 +26,7 @@ MACRO uptide_dfe_1
       ANTENNAGATEAREA 0.1092 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.53 1.61 2.16 1.82 ;
+        RECT 2.3 1.245 2.93 1.455 ;
     END
   END D
   PIN DE
@@ -36,7 +36,7 @@ MACRO uptide_dfe_1
       ANTENNAGATEAREA 0.2184 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.455 2.34 2.085 2.55 ;
+        RECT 2.375 2.34 3.005 2.55 ;
     END
   END DE
   PIN Q
@@ -45,7 +45,7 @@ MACRO uptide_dfe_1
     ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.595 2.705 15.225 2.915 ;
+        RECT 14.145 2.705 14.775 2.915 ;
     END
   END Q
   PIN VDD
@@ -54,7 +54,7 @@ MACRO uptide_dfe_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 15.36 4 ;
+        RECT 0 3.56 14.88 4 ;
     END
   END VDD
   PIN VSS
@@ -63,132 +63,132 @@ MACRO uptide_dfe_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 15.36 0.22 ;
+        RECT 0 -0.22 14.88 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.335 0.22 1.595 0.71 ;
-      RECT 5.405 0.22 5.665 0.71 ;
-      RECT 7.25 0.22 7.51 0.71 ;
-      RECT 9.8 0.22 10.06 0.71 ;
-      RECT 12.605 0.22 12.865 0.71 ;
-      RECT 13.88 0.22 14.14 0.71 ;
+      RECT 2.64 0.22 2.9 0.71 ;
+      RECT 4.955 0.22 5.215 0.71 ;
+      RECT 6.8 0.22 7.06 0.71 ;
+      RECT 9.35 0.22 9.61 0.71 ;
+      RECT 12.155 0.22 12.415 0.71 ;
+      RECT 13.43 0.22 13.69 0.71 ;
       RECT 0.1 0.42 0.42 0.71 ;
-      RECT 3.53 0.42 3.85 0.71 ;
-      RECT 4.04 0.42 4.36 0.71 ;
-      RECT 4.55 0.42 4.87 0.71 ;
-      RECT 6.2 0.42 6.52 0.71 ;
-      RECT 6.71 0.42 7.03 0.71 ;
-      RECT 8.24 0.42 8.56 0.71 ;
-      RECT 9.26 0.42 9.58 0.71 ;
-      RECT 10.79 0.42 11.11 0.71 ;
-      RECT 11.3 0.42 11.62 0.71 ;
-      RECT 11.81 0.42 12.13 0.71 ;
-      RECT 14.44 0.5 14.6 2 ;
-      RECT 2.795 0.55 3.055 0.71 ;
-      RECT 8.78 0.55 9.04 0.71 ;
-      RECT 13.37 0.55 13.63 0.71 ;
-      RECT 2.725 0.71 3.005 0.88 ;
-      RECT 8.83 0.71 8.99 0.905 ;
-      RECT 13.42 0.71 13.58 2.73 ;
-      RECT 2.525 0.88 3.005 1.065 ;
-      RECT 7.555 0.905 8.99 1.065 ;
-      RECT 2.525 1.065 2.815 1.09 ;
-      RECT 7.555 1.065 7.715 1.175 ;
-      RECT 7.46 1.175 7.715 1.245 ;
-      RECT 0.115 1.245 0.405 1.27 ;
-      RECT 6.725 1.245 7.015 1.27 ;
-      RECT 7.235 1.245 7.715 1.27 ;
-      RECT 9.275 1.245 9.565 1.27 ;
-      RECT 9.785 1.245 10.075 1.27 ;
-      RECT 11.315 1.245 11.605 1.27 ;
-      RECT 0.115 1.27 4.075 1.43 ;
-      RECT 4.835 1.27 5.22 1.43 ;
-      RECT 6.725 1.27 7.715 1.43 ;
-      RECT 8.015 1.27 11.605 1.43 ;
-      RECT 0.115 1.43 0.405 1.455 ;
-      RECT 6.725 1.43 7.015 1.455 ;
-      RECT 7.235 1.43 7.525 1.455 ;
-      RECT 9.275 1.43 9.565 1.455 ;
-      RECT 9.785 1.43 10.075 1.455 ;
-      RECT 11.315 1.43 11.605 1.455 ;
-      RECT 4.565 1.61 4.855 1.635 ;
-      RECT 11.825 1.61 12.115 1.635 ;
-      RECT 12.335 1.61 12.625 1.635 ;
-      RECT 2.16 1.635 2.545 1.795 ;
-      RECT 4.565 1.635 10.315 1.795 ;
-      RECT 10.565 1.635 13.205 1.795 ;
-      RECT 13.965 1.635 14.225 1.795 ;
-      RECT 4.565 1.795 4.855 1.82 ;
-      RECT 11.825 1.795 12.115 1.82 ;
-      RECT 12.335 1.795 12.625 1.82 ;
-      RECT 14.015 1.795 14.175 2.73 ;
-      RECT 3.035 1.975 3.325 2 ;
-      RECT 3.545 1.975 3.835 2 ;
-      RECT 7.745 1.975 8.035 2 ;
-      RECT 8.255 1.975 8.545 2 ;
-      RECT 10.295 1.975 10.585 2 ;
-      RECT 10.805 1.975 11.095 2 ;
-      RECT 3.035 2 7.255 2.16 ;
-      RECT 7.745 2 9.805 2.16 ;
-      RECT 10.295 2 12.355 2.16 ;
-      RECT 14.44 2 14.755 2.705 ;
-      RECT 3.035 2.16 3.325 2.185 ;
-      RECT 3.545 2.16 3.835 2.185 ;
-      RECT 7.745 2.16 8.035 2.185 ;
-      RECT 8.255 2.16 8.545 2.185 ;
-      RECT 10.295 2.16 10.585 2.185 ;
-      RECT 10.805 2.16 11.095 2.185 ;
-      RECT 6.215 2.34 6.505 2.365 ;
-      RECT 0.385 2.365 1.455 2.525 ;
-      RECT 2.085 2.365 3.565 2.525 ;
-      RECT 6.215 2.365 11.335 2.525 ;
-      RECT 6.215 2.525 6.505 2.55 ;
-      RECT 4.055 2.705 4.345 2.73 ;
-      RECT 14.44 2.705 14.595 2.915 ;
-      RECT 3.61 2.73 14.175 2.89 ;
-      RECT 3.61 2.89 3.77 3.07 ;
-      RECT 4.055 2.89 4.345 2.915 ;
-      RECT 12.91 2.89 13.07 3.07 ;
-      RECT 14.44 2.915 14.6 3.28 ;
-      RECT 0.1 3.07 0.42 3.36 ;
-      RECT 1.335 3.07 1.595 3.56 ;
-      RECT 2.51 3.07 2.83 3.36 ;
-      RECT 3.02 3.07 3.34 3.36 ;
-      RECT 3.56 3.07 3.82 3.23 ;
-      RECT 4.55 3.07 4.87 3.36 ;
-      RECT 5.405 3.07 5.665 3.56 ;
-      RECT 6.2 3.07 6.52 3.36 ;
-      RECT 6.74 3.07 7 3.56 ;
-      RECT 7.22 3.07 7.54 3.36 ;
-      RECT 7.73 3.07 8.05 3.36 ;
-      RECT 9.035 3.07 9.295 3.56 ;
-      RECT 9.77 3.07 10.09 3.36 ;
-      RECT 10.28 3.07 10.6 3.36 ;
-      RECT 11.585 3.07 11.845 3.56 ;
-      RECT 12.32 3.07 12.64 3.36 ;
-      RECT 12.86 3.07 13.12 3.23 ;
-      RECT 13.625 3.07 13.885 3.56 ;
+      RECT 0.61 0.42 0.93 0.71 ;
+      RECT 3.59 0.42 3.91 0.71 ;
+      RECT 4.1 0.42 4.42 0.71 ;
+      RECT 5.75 0.42 6.07 0.71 ;
+      RECT 6.26 0.42 6.58 0.71 ;
+      RECT 7.79 0.42 8.11 0.71 ;
+      RECT 8.81 0.42 9.13 0.71 ;
+      RECT 10.34 0.42 10.66 0.71 ;
+      RECT 10.85 0.42 11.17 0.71 ;
+      RECT 11.36 0.42 11.68 0.71 ;
+      RECT 13.99 0.5 14.15 2 ;
+      RECT 1.405 0.55 1.665 0.71 ;
+      RECT 8.33 0.55 8.59 0.71 ;
+      RECT 12.92 0.55 13.18 0.71 ;
+      RECT 1.455 0.71 1.735 0.88 ;
+      RECT 8.38 0.71 8.54 0.905 ;
+      RECT 12.97 0.71 13.13 2.73 ;
+      RECT 1.455 0.88 1.935 1.065 ;
+      RECT 7.105 0.905 8.54 1.065 ;
+      RECT 1.645 1.065 1.935 1.09 ;
+      RECT 7.105 1.065 7.265 1.175 ;
+      RECT 7.01 1.175 7.265 1.245 ;
+      RECT 6.275 1.245 6.565 1.27 ;
+      RECT 6.785 1.245 7.265 1.27 ;
+      RECT 8.825 1.245 9.115 1.27 ;
+      RECT 9.335 1.245 9.625 1.27 ;
+      RECT 10.865 1.245 11.155 1.27 ;
+      RECT 1.915 1.27 2.3 1.43 ;
+      RECT 4.385 1.27 4.77 1.43 ;
+      RECT 6.275 1.27 7.265 1.43 ;
+      RECT 7.565 1.27 11.155 1.43 ;
+      RECT 6.275 1.43 6.565 1.455 ;
+      RECT 6.785 1.43 7.075 1.455 ;
+      RECT 8.825 1.43 9.115 1.455 ;
+      RECT 9.335 1.43 9.625 1.455 ;
+      RECT 10.865 1.43 11.155 1.455 ;
+      RECT 3.605 1.61 3.895 1.635 ;
+      RECT 4.115 1.61 4.405 1.635 ;
+      RECT 11.375 1.61 11.665 1.635 ;
+      RECT 11.885 1.61 12.175 1.635 ;
+      RECT 0.385 1.635 3.895 1.795 ;
+      RECT 4.115 1.635 9.865 1.795 ;
+      RECT 10.115 1.635 12.755 1.795 ;
+      RECT 13.515 1.635 13.775 1.795 ;
+      RECT 3.605 1.795 3.895 1.82 ;
+      RECT 4.115 1.795 4.405 1.82 ;
+      RECT 11.375 1.795 11.665 1.82 ;
+      RECT 11.885 1.795 12.175 1.82 ;
+      RECT 13.565 1.795 13.725 2.73 ;
+      RECT 0.625 1.975 0.915 2 ;
+      RECT 1.135 1.975 1.425 2 ;
+      RECT 7.295 1.975 7.585 2 ;
+      RECT 7.805 1.975 8.095 2 ;
+      RECT 9.845 1.975 10.135 2 ;
+      RECT 10.355 1.975 10.645 2 ;
+      RECT 0.625 2 6.805 2.16 ;
+      RECT 7.295 2 9.355 2.16 ;
+      RECT 9.845 2 11.905 2.16 ;
+      RECT 13.99 2 14.305 2.705 ;
+      RECT 0.625 2.16 0.915 2.185 ;
+      RECT 1.135 2.16 1.425 2.185 ;
+      RECT 7.295 2.16 7.585 2.185 ;
+      RECT 7.805 2.16 8.095 2.185 ;
+      RECT 9.845 2.16 10.135 2.185 ;
+      RECT 10.355 2.16 10.645 2.185 ;
+      RECT 5.765 2.34 6.055 2.365 ;
+      RECT 0.895 2.365 2.375 2.525 ;
+      RECT 3.005 2.365 3.625 2.525 ;
+      RECT 5.765 2.365 10.885 2.525 ;
+      RECT 5.765 2.525 6.055 2.55 ;
+      RECT 0.115 2.705 0.405 2.73 ;
+      RECT 13.99 2.705 14.145 2.915 ;
+      RECT 0.115 2.73 13.725 2.89 ;
+      RECT 0.115 2.89 0.405 2.915 ;
+      RECT 0.69 2.89 0.85 3.07 ;
+      RECT 12.46 2.89 12.62 3.07 ;
+      RECT 13.99 2.915 14.15 3.28 ;
+      RECT 0.64 3.07 0.9 3.23 ;
+      RECT 1.12 3.07 1.44 3.36 ;
+      RECT 1.63 3.07 1.95 3.36 ;
+      RECT 2.64 3.07 2.9 3.56 ;
+      RECT 3.59 3.07 3.91 3.36 ;
+      RECT 4.1 3.07 4.42 3.36 ;
+      RECT 4.955 3.07 5.215 3.56 ;
+      RECT 5.75 3.07 6.07 3.36 ;
+      RECT 6.29 3.07 6.55 3.56 ;
+      RECT 6.77 3.07 7.09 3.36 ;
+      RECT 7.28 3.07 7.6 3.36 ;
+      RECT 8.585 3.07 8.845 3.56 ;
+      RECT 9.32 3.07 9.64 3.36 ;
+      RECT 9.83 3.07 10.15 3.36 ;
+      RECT 11.135 3.07 11.395 3.56 ;
+      RECT 11.87 3.07 12.19 3.36 ;
+      RECT 12.41 3.07 12.67 3.23 ;
+      RECT 13.175 3.07 13.435 3.56 ;
     LAYER Metal2 ;
-      RECT 0.16 0.42 0.36 3.36 ;
-      RECT 3.59 0.42 3.79 2.225 ;
-      RECT 4.1 0.42 4.3 2.955 ;
-      RECT 4.61 0.42 4.81 3.36 ;
-      RECT 6.26 0.42 6.46 3.36 ;
-      RECT 6.77 0.42 6.97 1.495 ;
-      RECT 8.3 0.42 8.5 2.225 ;
-      RECT 9.32 0.42 9.52 1.495 ;
-      RECT 10.85 0.42 11.05 2.225 ;
-      RECT 11.36 0.42 11.56 1.495 ;
-      RECT 11.87 0.42 12.07 1.86 ;
-      RECT 2.57 0.84 2.77 3.36 ;
-      RECT 7.28 1.205 7.48 3.36 ;
-      RECT 9.83 1.205 10.03 3.36 ;
-      RECT 12.38 1.57 12.58 3.36 ;
-      RECT 3.08 1.935 3.28 3.36 ;
-      RECT 7.79 1.935 7.99 3.36 ;
-      RECT 10.34 1.935 10.54 3.36 ;
+      RECT 0.16 0.42 0.36 2.955 ;
+      RECT 0.67 0.42 0.87 2.225 ;
+      RECT 3.65 0.42 3.85 3.36 ;
+      RECT 4.16 0.42 4.36 3.36 ;
+      RECT 5.81 0.42 6.01 3.36 ;
+      RECT 6.32 0.42 6.52 1.495 ;
+      RECT 7.85 0.42 8.05 2.225 ;
+      RECT 8.87 0.42 9.07 1.495 ;
+      RECT 10.4 0.42 10.6 2.225 ;
+      RECT 10.91 0.42 11.11 1.495 ;
+      RECT 11.42 0.42 11.62 1.86 ;
+      RECT 1.69 0.84 1.89 3.36 ;
+      RECT 6.83 1.205 7.03 3.36 ;
+      RECT 9.38 1.205 9.58 3.36 ;
+      RECT 11.93 1.57 12.13 3.36 ;
+      RECT 1.18 1.935 1.38 3.36 ;
+      RECT 7.34 1.935 7.54 3.36 ;
+      RECT 9.89 1.935 10.09 3.36 ;
   END
 END uptide_dfe_1
 

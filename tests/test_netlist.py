@@ -46,3 +46,8 @@ def test_garbled_line_fails_with_its_line():
 def test_unknown_model_fails():
     with pytest.raises(NetlistError, match="unknown_model.cdl:2: unknown model sg13_hv_nmos"):
         read_cdl(CASES / "unknown_model.cdl")
+
+
+def test_nets_that_differ_only_in_case_fail():
+    with pytest.raises(NetlistError, match="case_clash.cdl: nets A and a differ only in case"):
+        read_cdl(CASES / "case_clash.cdl")

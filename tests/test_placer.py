@@ -2,6 +2,8 @@ from pathlib import Path
 
 import pytest
 
+from uptide import template
+from uptide.devices import CONT, Primitives, draw_rows
 from uptide.netlist import Device, read_cdl
 from uptide.placer import Column, PlacementError, _sequence_cost, order_group, place
 from uptide.rules import kit_rules
@@ -88,3 +90,66 @@ def test_stagger_runs_the_other_row_on_under_an_empty_column(stagger):
     under = [region for region in placement.diffusions if region.row == "n" and region.x0 < lone.x < region.x1]
     assert len(under) == 1
     assert (under[0].net, under[0].left.name, under[0].right.name) == ("VSS", "MN1", "MN3")
+
+
+# EDGES AND PINS
+
+BUFFER = [[("MP1", "MN1"), ("MP2", "MN2"), ("MP3", "MN3")]]
+
+
+@pytest.fixture(scope="module")
+def buffer():
+    return read_cdl(CASES / "buffer.cdl")
+
+
+def test_first_activ_keeps_the_psd_enclosure_inside_the_cell_edge(buffer):
+    rules = kit_rules()
+    placement = place(buffer, BUFFER, rules, reorder=False)
+    first = min(region.x0 for region in placement.diffusions)
+    assert first >= rules.nm("pSD_c") - template.PSD_PAST
+    assert first >= rules.nm("Act_b") // 2
+
+
+def test_pin_held_by_the_left_end_moves_the_row():
+    rules = kit_rules()
+    gated = read_cdl(CASES / "gated.cdl")
+    groups = [[("MP1", "MN1"), ("MP2", "MN2")]]
+    bare = place(gated, groups, rules, reorder=False)
+    corridor = min(region.contact_x for region in bare.diffusions if region.net == "a_n")
+    assert corridor > bare.columns[0].x  # the shared node lies right of A's gate
+
+    placement = place(gated, groups, rules, pins={"A": 630}, reorder=False)
+    assert placement.columns[0].x > bare.columns[0].x
+    corridor = min(region.contact_x for region in placement.diffusions if region.net == "a_n")
+    reach = rules.nm("M1_b") + rules.nm("M1_a") // 2
+    assert corridor - reach - rules.nm("M1_b") // 2 >= 630
+
+
+# CONTACTS
+
+def contact_count(shapes, x):
+    return sum(1 for shape in shapes if shape.layer == CONT and shape.x0 < x < shape.x1)
+
+
+def test_wide_inner_device_keeps_the_narrow_rows_contacts_and_the_output_all(buffer):
+    rules = kit_rules()
+    placement = place(buffer, BUFFER, rules, reorder=False)
+    shapes, _, _ = draw_rows(placement, rules, Primitives(rules))
+    regions = {(region.row, region.net): region for region in placement.diffusions if region.right is None}
+    assert contact_count(shapes, regions[("p", "Y")].contact_x) > 1 or \
+        contact_count(shapes, regions[("n", "Y")].contact_x) > 1
+    inner = [region for region in placement.diffusions if region.row == "p" and region.net == "a_p"]
+    assert inner and all(contact_count([s for s in shapes if s.y0 > 1800], region.contact_x) == 1
+                         for region in inner)
+
+
+def test_widened_gaps_shrink_back_to_the_least_room_the_pins_need():
+    rules = kit_rules()
+    gated = read_cdl(CASES / "gated.cdl")
+    groups = [[("MP1", "MN1"), ("MP2", "MN2")]]
+    placement = place(gated, groups, rules, pins={"A": 630}, reorder=False)
+    # one grid step less at the left end would leave the pin short of its room
+    corridor = min(region.contact_x for region in placement.diffusions if region.net == "a_n")
+    reach = rules.nm("M1_b") + rules.nm("M1_a") // 2
+    room = corridor - reach - rules.nm("M1_b") // 2
+    assert 630 <= room < 630 + rules.nm("grid") + 1

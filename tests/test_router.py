@@ -181,3 +181,103 @@ def test_unknown_net_fails():
     bench = Bench(2)
     with pytest.raises(RoutingError, match="net X"):
         bench.router.route_net("X", bench.net("B", (1000, "n"), (2000, "n")))
+
+
+# TRACKS FROM THE RECIPE
+
+def test_allowed_tracks_move_a_net_off_its_cheapest_track():
+    bench = Bench(3)
+    low, middle, high = bench.tracks
+    ends = [(1000, "n"), (2000, "n")]
+    assert bench.router.options("A", bench.net("A", *ends), limit=1)[0][-1] == {low}
+
+    bench.router.allowed["B"] = {high}
+    b = bench.router.route_net("B", bench.net("B", (4000, "n"), (5000, "n")))
+    assert b.tracks == {high}
+
+
+def test_a_net_held_to_a_full_track_fails_with_its_name():
+    bench = Bench(3)
+    low, middle, high = bench.tracks
+    bench.router.allowed = {"A": {middle}, "B": {middle}}
+    bench.router.route_all([("A", bench.net("A", (1000, "n"), (3000, "n")))])
+    with pytest.raises(RoutingError, match="net B: no track is free"):
+        bench.router.route_all([("B", bench.net("B", (2000, "n"), (4000, "n")))])
+
+
+# BRANCHES NEXT TO THEIR ROW
+
+def test_branch_to_the_next_track_stays_on_metal1():
+    # Via1 on the strip and Via1 on the first track would stand closer than V1.b
+    bench = Bench(3)
+    route = bench.router.route_net("A", bench.net("A", (1000, "n"), (3000, "n")))
+    assert route.tracks == {bench.tracks[0]}
+    assert route.jumpers == 0
+    assert not [s for s in route.shapes if s.layer in (VIA1, METAL2)]
+
+
+def test_branch_two_tracks_away_jumps_on_metal2():
+    bench = Bench(3)
+    bench.router.allowed["A"] = {bench.tracks[1]}
+    route = bench.router.route_net("A", bench.net("A", (1000, "n"), (3000, "n")))
+    assert route.jumpers == 2
+
+
+# CUTS AND GAPS WITHIN ONE NET
+
+@pytest.mark.parametrize("gap, fits", [(215, False), (220, True)])
+def test_two_vias_of_one_net_keep_v1b(gap, fits):
+    rules = kit_rules()
+    prims = Primitives(rules)
+    plane = Plane(rules)
+    plane.add(box(VIA1, 1000, 1000, prims.via, prims.via, "A"))
+    assert plane.fits(box(VIA1, 1000 + prims.via + gap, 1000, prims.via, prims.via, "A")) is fits
+
+
+def test_identical_via_of_one_net_fits():
+    rules = kit_rules()
+    prims = Primitives(rules)
+    plane = Plane(rules)
+    via = box(VIA1, 1000, 1000, prims.via, prims.via, "A")
+    plane.add(via)
+    assert plane.fits(via)
+
+
+def notch_plane(gap, other=None):
+    """Two Metal1 wires of net A side by side, `gap` apart, over a run of 1 um."""
+    rules = kit_rules()
+    plane = Plane(rules)
+    plane.add(Rect(METAL1, 0, 0, 160, 1000, "A"), Rect(METAL1, 160 + gap, 0, 320 + gap, 1000, "A"))
+    if other is not None:
+        # drawn unchecked, as the rows are, so that only the filler finds it
+        plane.add(other, check=False)
+    return plane
+
+
+def test_gap_of_one_net_just_under_m1b_is_filled():
+    plane = notch_plane(175)
+    fillers = plane.fill_notches(METAL1, 160)
+    assert len(fillers) == 1
+    filler = fillers[0]
+    assert (filler.x0, filler.x1) == (160, 335) and filler.net == "A"
+    assert all(value % 5 == 0 for value in (filler.x0, filler.y0, filler.x1, filler.y1))
+    assert plane.fill_notches(METAL1, 160) == []
+
+
+def test_gap_of_one_net_at_m1b_is_left():
+    assert notch_plane(180).fill_notches(METAL1, 160) == []
+
+
+def test_short_overlap_gets_a_filler_of_full_width():
+    rules = kit_rules()
+    plane = Plane(rules)
+    plane.add(Rect(METAL1, 0, 0, 300, 160, "A"), Rect(METAL1, 280, 330, 580, 490, "A"))
+    fillers = plane.fill_notches(METAL1, 160)
+    assert fillers and all(filler.width >= 160 for filler in fillers)
+
+
+def test_gap_that_another_net_blocks_fails_with_the_net():
+    blocker = Rect(METAL1, 200, 1100, 220, 1200, "B")
+    plane = notch_plane(100, blocker)
+    with pytest.raises(ValueError, match="net A can't be filled"):
+        plane.fill_notches(METAL1, 160)

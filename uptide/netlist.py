@@ -107,6 +107,13 @@ def read_cdl(path):
     for supply in SUPPLIES:
         if supply not in cell.ports:
             raise NetlistError(f"{path}: {cell.name} has no port {supply}")
+    # SPICE and netgen read names without case, so d and D would be one net
+    nets = set(cell.ports) | {net for device in cell.devices for net in (device.drain, device.gate, device.source)}
+    folded = {}
+    for net in sorted(nets):
+        if net.lower() in folded:
+            raise NetlistError(f"{path}: nets {folded[net.lower()]} and {net} differ only in case")
+        folded[net.lower()] = net
     return cell
 
 

@@ -199,26 +199,26 @@ def place(cell, groups, rules, pins=(), pin_length=0, reorder=True):
     edge_gap = max(prims.activ_space // 2, rules.nm("pSD_c") - template.PSD_PAST)
     start = rules.snap_nm(prims.diffusion_end + edge_gap)
 
+    lengths = pins if isinstance(pins, dict) else {port: pin_length for port in pins}
+    # Pins claim their room one after another, so each order widens the cell by a
+    # different amount; the narrowest wins, and the given order on a tie.
+    best = None
+    for order in itertools.permutations(lengths.items()):
+        try:
+            found = _make_room(columns, list(gaps), start, order, prims, rules, needs_contact)
+        except PlacementError:
+            found = None
+        if found is None:
+            continue
+        # each widening step may overshoot, so every widened gap shrinks back as far as the pins allow
+        found = _tighten(columns, found, (gaps, start), order, prims, rules, needs_contact)
+        if best is None or columns[-1].x < best[0]:
+            best = (columns[-1].x, found)
+    if best is None:
+        raise PlacementError(f"{cell.name}: pins found no room after {4 * len(columns)} widenings")
+    gaps, start = best[1]
     _position(columns, gaps, start)
     diffusions = _diffusions(columns, prims, needs_contact)
-    lengths = pins if isinstance(pins, dict) else {port: pin_length for port in pins}
-    for _ in range(4 * len(columns)):
-        claims = []
-        for port, length in lengths.items():
-            stretch = _pin_room(port, columns, diffusions, prims, length, claims)
-            if stretch:
-                break
-        else:
-            break
-        index, extra = stretch
-        if index < 0:
-            start += rules.snap_nm(extra)
-        else:
-            gaps[index] += rules.snap_nm(extra)
-        _position(columns, gaps, start)
-        diffusions = _diffusions(columns, prims, needs_contact)
-    else:
-        raise PlacementError(f"{cell.name}: pins found no room after {4 * len(columns)} widenings")
 
     right_edge = columns[-1].x + prims.diffusion_end + edge_gap
     # An output at the right end gets its pin to the right of the last gate
@@ -230,6 +230,70 @@ def place(cell, groups, rules, pins=(), pin_length=0, reorder=True):
         if region.contacted is False and region.net in cell.ports:
             raise PlacementError(f"{cell.name}: port {region.net} on an uncontacted diffusion")
     return Placement(cell, columns, width, diffusions, breaks)
+
+
+def _make_room(columns, gaps, start, pins, prims, rules, needs_contact):
+    """Widen gaps until every pin, taken in the given order, has its room.
+    Returns the gaps and the start, or None after too many widenings."""
+    _position(columns, gaps, start)
+    diffusions = _diffusions(columns, prims, needs_contact)
+    for _ in range(4 * len(columns)):
+        claims = []
+        for port, length in pins:
+            stretch = _pin_room(port, columns, diffusions, prims, length, claims)
+            if stretch:
+                break
+        else:
+            return gaps, start
+        index, extra = stretch
+        if index < 0:
+            start += rules.snap_nm(extra)
+        else:
+            gaps[index] += rules.snap_nm(extra)
+        _position(columns, gaps, start)
+        diffusions = _diffusions(columns, prims, needs_contact)
+    return None
+
+
+def _room_for_all(columns, gaps, start, pins, prims, needs_contact):
+    _position(columns, gaps, start)
+    diffusions = _diffusions(columns, prims, needs_contact)
+    claims = []
+    try:
+        return all(not _pin_room(port, columns, diffusions, prims, length, claims) for port, length in pins)
+    except PlacementError:
+        return False
+
+
+def _tighten(columns, found, least, pins, prims, rules, needs_contact):
+    """The widened gaps and start, each made as small as the pins allow, on the grid."""
+    gaps, start = list(found[0]), found[1]
+    grid = rules.nm("grid")
+    for index in [-1] + list(range(len(gaps))):
+        low = least[1] if index < 0 else least[0][index]
+        high = start if index < 0 else gaps[index]
+
+        def fits(value):
+            trial = list(gaps)
+            if index < 0:
+                return _room_for_all(columns, trial, value, pins, prims, needs_contact)
+            trial[index] = value
+            return _room_for_all(columns, trial, start, pins, prims, needs_contact)
+
+        while high - low > grid:
+            middle = low + (high - low) // 2 // grid * grid
+            if middle == low:
+                break
+            if fits(middle):
+                high = middle
+            else:
+                low = middle
+        if index < 0:
+            start = high
+        else:
+            gaps[index] = high
+    _position(columns, gaps, start)
+    return gaps, start
 
 
 def _position(columns, gaps, start):

@@ -2,8 +2,10 @@
 # empty under that column. In each latch the P row runs input, transmission gate,
 # feedback data gate and feedback clock gate, and the N row the same devices in the
 # opposite order, so every column carries one gate signal on one poly line.
+# The mux stands at the left end with its hold side outward, which leaves the D and
+# DE pins room side by side next to the clock stage.
 GROUPS = [
-    [("MP_DEB", "MN_DEB"), ("MP_DN", "MN_DN"), ("MP_MUXD", None), ("MP_MUXH", "MN_MUXD"), (None, "MN_MUXH")],
+    [(None, "MN_MUXH"), ("MP_MUXH", "MN_MUXD"), ("MP_MUXD", None), ("MP_DN", "MN_DN"), ("MP_DEB", "MN_DEB")],
     [("MP_CLKN", "MN_CLKN"), ("MP_CLKP", "MN_CLKP")],
     [("MP_D", "MN_D"), ("MP_MTG", "MN_MFC"), ("MP_MFD", "MN_MFD"), ("MP_MFC", "MN_MTG")],
     [("MP_MN", "MN_MN"), ("MP_STG", "MN_SFC"), ("MP_SFD", "MN_SFD"), ("MP_SFC", "MN_STG"), ("MP_SN", "MN_SN")],

@@ -36,11 +36,11 @@ Before a cell is drawn, `uptide.kitcheck` reads the kit's Liberty files and conf
 
 ## Cells
 
-Only uptide_dfe_1 has a schematic and a recipe. Its layout is not finished, because the channel router does not yet find a route for every net (see signoff/pending), so `make gds` stops on it. The other cells stand on signoff/pending until they are drawn.
+Only uptide_dfe_1 is drawn. It is 14.88 um wide (31 sites), the plan's budget, against 17.76 um for the kit composite, and passes drc, lvs, pex, lef, abutment and original in `signoff run`; doc/layout_notes.md gives its placement and channel. It has no Liberty file yet. The other cells stand on signoff/pending until they are drawn.
 
 | cell | next state | asynchronous | release | built |
 |---|---|---|---|---|
-| uptide_dfe_1 | DE ? D : Q | none | first, central | schematic and recipe; layout not routed |
+| uptide_dfe_1 | DE ? D : Q | none | first, central | schematic, layout, LEF and Verilog function; no Liberty |
 | uptide_dfre_1 | DE ? D : Q | RESET_B low clears | first, central | no |
 | uptide_dfs_1 | D | SET_B low sets | first, central | no |
 | uptide_sdfre_1 | SE ? SI : (DE ? D : Q) | RESET_B low clears | first, central | no |
@@ -73,8 +73,9 @@ The ports of uptide_dfe_1, in the order of its CDL:
 2. `uptide.template` gives the row template (rails, NWell and pSD edges, tie strips) as fixed numbers measured once from the kit's flop layouts by `uptide.measure_template`.
 3. `uptide.netlist` reads the hand-written CDL in cells/, which gives the devices, their sizes and their nets.
 4. `uptide.placer` orders the P and N devices into one row each, with shared diffusion, and aligns the gate columns that share a signal.
-5. `uptide.router` routes the channel between and over the rows on poly, Metal1 and Metal2. Every spacing comes from the rule table.
-6. The GDS goes to build/gds/CELL.gds and the LEF abstract to build/lef/CELL.lef.
+5. `uptide.router` routes the channel between the rows on poly, Metal1 and Metal2. Every spacing comes from the rule table. A recipe may name the tracks of some nets (`TRACKS`), and the search places the rest.
+6. Pieces of one net that stand closer than the spacing rule are joined, since the deck measures space on merged metal.
+7. The GDS goes to build/gds/CELL.gds and the LEF abstract to build/lef/CELL.lef.
 
 `signoff extract` then matches each layout with its schematic and writes build/extracted/CELL.spice. Every simulation of the project runs on that netlist.
 
@@ -102,7 +103,7 @@ The committed LEF is a `[[rebuilt]]` view, so sign-off fails when it differs fro
 | extract | `signoff extract` for every cell |
 | verilog | checks that every cell has its committed Verilog |
 | kitcheck | rewrites doc/kit_coverage.md (`python -m uptide.kitcheck --check` only compares) |
-| pinaccess | places each committed LEF in OpenROAD at every Metal2 track phase of the platform, in both flips, and requires an access point on every pin |
+| pinaccess | checks the pin span and Metal2 clearance of each committed LEF (`uptide.pingeometry`), then places it in OpenROAD at every Metal2 track phase of the platform, in both flips, and requires an access point on every pin |
 | test | the unit tests |
 | signoff | builds every view, then `signoff run signoff/uptide.toml` |
 | check | builds every view, then the unit tests and `signoff run` |

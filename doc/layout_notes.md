@@ -1,37 +1,55 @@
-# Layout notes: channel routing of uptide_dfe_1
+# Layout notes: uptide_dfe_1
 
-The generator places each cell as one P row and one N row with a single channel between them, and routes that channel with Metal1 trunks, poly and Metal2 branches and Metal1 or Metal2 jogs. This note records where uptide_dfe_1 stands and what the runs of the router showed. Every figure below comes from `python -m uptide.build uptide_dfe_1` runs of the committed generator or of variants of its recipe, on the machine that wrote this note.
+The generator places each cell as one P row and one N row with a single channel between them, and routes that channel with Metal1 trunks, poly and Metal2 branches and Metal1 or Metal2 jogs. uptide_dfe_1 is drawn this way and passes drc, lvs, pex, lef, abutment and original in `signoff run signoff/uptide.toml`. Every figure below comes from `python -m uptide.build uptide_dfe_1` and that run, on the commit that adds this note.
+
+| figure | uptide_dfe_1 | plan's budget | kit composite |
+|---|---|---|---|
+| width | 14.88 um (31 sites) | 14.88 um | 17.76 um |
+| transistors | 34 | 34 | 44 |
+| channel tracks used | 6 of 6 | | |
+| Metal2 segments | 21 | | |
+| Metal1 jogs | 1 (dm, from T1 to T2) | | |
 
 ## Channel
 
-With single-contact Metal1 drawn along x on the 0.42 um devices, the channel between the contact strips holds 6 tracks. Their pitch of 0.365 um is half a Via1 landing, M1.b and half a wire, so any track can carry a via beside a plain wire (design review R9).
+With single-contact Metal1 drawn along x on the 0.42 um devices, the channel between the contact strips holds 6 tracks. Their pitch of 0.365 um is half a Via1 landing, M1.b and half a wire, so a track can carry a via beside a plain wire on the next track (design review R9).
 
-| track | y (um) | takes a poly pad |
-|---|---|---|
-| T1 | 0.985 | no, the pad would lie within Gat.d of the N Activ |
-| T2 to T5 | 1.350 to 2.445 | yes |
-| T6 | 2.810 | no, the pad would lie within Gat.d of the P Activ |
+| track | y (um) | takes a poly pad | takes a Via1 landing |
+|---|---|---|---|
+| T1 | 0.985 | no, the pad would lie within Gat.d of the N Activ | only where no N contact strip lies below |
+| T2 to T5 | 1.350 to 2.445 | yes | yes |
+| T6 | 2.810 | no, the pad would lie within Gat.d of the P Activ | only where no P contact strip lies above |
 
-A pad whose Metal1 end caps lie along y (0.26 um) comes 0.155 um from a wire on the next track, under M1.b. A pad with its end caps along x (0.26 um) comes 0.045 um short of M1.b from a Metal1 branch at the next diffusion contact on a 0.51 um gate pitch. Either way a pad closes more than its own track.
+A branch from a row to the edge track next to it stays on Metal1, since a Via1 on the strip and a Via1 on that track would stand closer than V1.b.
+
+Wide devices inside the cell (the clock stage and the first output stage, 0.64 um P) keep the single contact row of the narrow devices, so their strips leave T5 and T6 free. The output Q keeps every contact.
 
 ## Placement
 
-The latches are staggered: each clock column pairs the P device of one transmission gate with the N device of the other, so every clock gate is one full poly line and no poly is cut in the channel. The price is that the P-only and N-only gates of the feedback stages (m_n in the master, s_n in the slave) sit on both sides of the clock pair.
+Each latch is four columns, and every column is one poly line:
 
-## What stops the route
+| column | P row | N row | gate |
+|---|---|---|---|
+| 1 | transmission gate | feedback clock device | the clock that turns the gate on |
+| 2 | feedback data device | feedback data device | the latch's inverted node (m_n, s_n) |
+| 3 | feedback clock device | transmission gate | the other clock |
+| 4 | inverter | inverter | the latch node (m, s) |
 
-The nets over the master-slave junction are clkn, clkp, b1 (the hold input of the mux, which runs from the output stage back to the mux), m, m_n and d. That is 6 nets on 6 tracks, and m and m_n both need a pad there, on one of the 4 middle tracks. The search (fewest routes first, with back-jumping over unrelated choices) ends with `net m_n: no track is free from x = 7.630 to 11.905 um` after 64 attempts in 128 s of CPU.
+The feedback stack has its clock device at the rail and its data device at the latch node. The node between the two devices then has only two terminals and needs no contact, which frees the bottom track above it for a Via1 landing.
 
-Changes tried along the way, each with several net orders, that still left some net without a track:
+The mux stands at the left end with its hold devices outward, the clock stage between the mux and the master, and the output stage at the right end. The D and DE pins lie one above the other next to the clock stage, on tracks T2 and T5.
 
-- the clock stage at the left end, or between the mux and the master
-- the mux at the right end, after the output stage
-- the restoring inverter on D moved into the mux group
-- trunks on the edge tracks favoured for long nets, with doglegs
-- diffusion branches on Metal1 first instead of Metal2 first
+## Routing
 
-## Next steps
+The master-slave junction carries six nets (b1, clkn, clkp, m_n, the master input dm and the latch node), one per track, and four of them need pads on the four middle tracks. The recipe therefore names tracks for six nets:
 
-- Take pads off the channel tracks: a gate contact band next to each row, or poly run sideways under the channel to a free column, as the kit's own flops do.
-- Shorten b1: the hold connection is the only net that must cross both latches.
-- Keep the stagger, which made every clock column a single poly line.
+| net | tracks | why |
+|---|---|---|
+| b1 | T6, with T5 allowed at the output stage | the hold input crosses both latches and needs a pad only at the Q gate |
+| clkn, clkp | T3 to T5 | pads in both latches |
+| m_n | T2 | its pad sits between the clock pads of the master |
+| m, s | T1, T3 or T4 | leave T2 to m_n |
+
+The remaining nets are placed by the search, which takes the net with the fewest routes next and jumps back over unrelated choices. Without the track names the search ended with `net m_n: no track is free from x = 7.630 to 11.905 um` after 64 attempts, on the earlier placement with the clock device at the latch node.
+
+After routing, pieces of one net that stand closer than M1.b or M2.b (a Via1 landing beside a jog of its own net, for example) are joined by fillers, since the deck measures space on merged metal.
