@@ -6,7 +6,7 @@ CONFIG := signoff/uptide.toml
 # Read when a recipe runs, after the venv exists
 CELLS = $(shell $(PYTHON) -c 'from uptide.cells import CELLS; print(*CELLS)')
 
-.PHONY: all venv gds lef extract verilog kitcheck pinaccess test signoff check clean have-cells
+.PHONY: all venv gds lef extract lib verilog kitcheck pinaccess test signoff check clean have-cells
 
 all: extract
 
@@ -34,10 +34,13 @@ lef: gds
 extract: gds lef
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)
 
+# Liberty goes to build/lib; the committed lib/ files are compared with it as rebuilt views
+lib: extract
+	$(PYTHON) -m uptide.liberty --out build/lib
+
+# The Verilog timing comes from the committed typical Liberty
 verilog: have-cells
-	@for cell in $(CELLS); do \
-	  test -f verilog/$$cell.v || { echo "verilog/$$cell.v is missing"; exit 1; }; \
-	done
+	$(PYTHON) -m uptide.verilog --check $(CELLS)
 
 # CHECKS OF OUR OWN
 kitcheck: venv
@@ -55,10 +58,10 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: extract verilog
+signoff: lib verilog
 	$(SIGNOFF) run $(CONFIG)
 
-check: extract verilog
+check: lib verilog
 	$(MAKE) --no-print-directory test
 	$(SIGNOFF) run $(CONFIG)
 

@@ -3,7 +3,7 @@ Design review
 
 The plan of the library was read against the requirements and the locked limits. Each finding below is a case in which the plan, as first written, gave a cell or a run that fails. We keep every finding here with its fix and the test or run that covers it. Where that test or run is not built yet, the row of signoff/pending that stands for it is named instead, and the finding stays open until the row is gone.
 
-Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Cases from a second review of the plan*, which found them by reading the plan. Neither has been simulated here yet, since both concern characterisation, which is not built.
+Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Cases from a second review of the plan*, which found them by reading the plan. S2 is part of the characteriser. S1 concerns cells with set or reset, none of which is drawn yet, so it has not been simulated here.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Ca
      - Characterisation alone did not fit the CI time on a 2-core machine, before the block flow, the faults and the sign-off's own simulations were counted. The default ngspice step also put the fastest slew point outside the tolerance of the arcs check.
      - high
      - Every table runs in one single-threaded ngspice process that loads the models once, and rise and fall come from one run. A constraint search starts from the neighbouring grid point and stops after 4 runs. The step is set for accuracy first. The budget counts the block flow, the faults and the sign-off, and the block runs beside characterisation. The saving on select pins is replaced by the rule of S2.
-     - .ci/run prints the user, system and wall time of each stage and the estimate for a 2-core machine. The run count of the characteriser, with its unit test, stands as ``plan:characterisation:run_count``.
+     - .ci/run prints the user, system and wall time of each stage and the estimate for a 2-core machine. ``python -m uptide.liberty`` drives each table through the pipe of one ngspice process, writes its transient count per cell and corner to build/lib/runs.csv, and tests/test_liberty.py holds the count to the transients that the session log shows started. doc/characterisation.md gives the step and the counts.
    * - R3
      - The platform's Metal2 tracks take seven phases under the cell's site grid. A narrow pin on one column had an on-track via in only one placement of seven, and an internal Metal2 strap beside the pin column covered a real track.
      - medium
@@ -33,7 +33,7 @@ Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Ca
      - Where Q does not switch (removal, a select pin storing the held level), the limit is a cliff. A written bracket midpoint lands on the failing side about half the time when the sign-off simulates again with its own ramp and step.
      - medium
      - The characteriser writes the passing end of its final bracket plus a guard of max(5 ps, 5%), with the bracket narrower than the guard.
-     - Not built yet. It stands as ``plan:characterisation:cliff_guard``, with a unit test on a synthetic cliff and a case just past the guard.
+     - uptide/liberty/search.py, with tests/test_liberty.py: a synthetic cliff whose written value lies past the passing end by the guard, a guard of at least 5 ps, and a bracket wider than the guard, which must fail. The arcs check of ``signoff run`` simulates each constraint again.
    * - R5
      - Metal1 beside metal wider than the M1.e width over a longer parallel run needs the larger M1.e space. The rails are that wide, so a trunk at the minimum space along a rail breaks the rule, as does a trunk beside the wide Q bar of a _2 or _4 cell. No kit cell shows the pattern.
      - medium
@@ -53,7 +53,7 @@ Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Ca
      - With D on the diffusion of a mux TG, the capacitance of D depended strongly on DE. Liberty holds one value per pin.
      - medium
      - D and SI drive an input inverter, so every signal pin reaches gates only.
-     - The input inverter on D in cells/uptide_dfe_1.cdl. The bench that measures D with DE high and low stands as ``plan:bench:input_capacitance``, and the capacitance comparison of the arcs check waits for the Liberty files (``uptide:arcs:run``).
+     - The input inverter on D in cells/uptide_dfe_1.cdl. The bench input_cap_uptide_dfe_1 measures D with DE high and low, and its spec row holds the ratio at 1.10 at most. doc/input_capacitance.md compares the figure with a hand calculation from the kit's model card and the extracted wiring. The arcs check compares each pin's Liberty capacitance with ngspice.
    * - R9
      - A Via1 landing widens the Metal1 of a trunk, and the gap to a trunk on the next track then fell under M1.b. With kit-sized clock and output stages the channel held fewer tracks than planned, and a wide series device did not fit in one finger.
      - medium
@@ -68,4 +68,4 @@ Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Ca
      - A select pin is searched at both data levels only where they differ at the fastest slew point. The mux TG passes 0 and 1 through devices that switch at different DE voltages, so the levels can look equal at the fastest slew and differ widely at the slowest. The written setup or hold is then optimistic for the level that was not searched.
      - high
      - Both data levels of DE and SE are searched at every point of the constraint table, and the worse is written.
-     - Not built yet. It stands as ``plan:characterisation:select_levels``.
+     - The characteriser searches DE with the held value at 0 and at 1 at every point of each DE setup and hold table and writes the worse (``Flop.constraint_table`` in uptide/liberty/flop.py). SE gets the same search with the first scan cell, and stands as ``plan:characterisation:select_levels`` until then.

@@ -1,0 +1,67 @@
+import math
+
+from uptide.liberty.spice import Session, header
+from uptide.liberty.waves import alter, pwl
+
+SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]  # ns, the kit's delay index
+LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]  # pF
+CONSTRAINT = [0.0186, 0.51636, 2.5074]  # ns, the kit's constraint points
+PUSH_OUT = 1.05  # a constraint is met while CLK to Q stays within 5% of its settled value
+SETTLED = 1.5  # ns of data before or after the clock for the settled CLK to Q
+FIRST_RUNS, NEXT_RUNS = 12, 4
+FIRST_WIDTH, NEXT_WIDTH = 0.05, 0.004  # ns either side of the start
+RAIL = 0.1  # share of vdd within which an output counts as at its rail
+STEP = 0.005  # ns, the largest time step of the delay table (see doc/characterisation.md)
+CONSTRAINT_STEP = 0.010  # ns, for the constraint and pulse runs, which compare delays 5% apart
+LEAKAGE_SEGMENT = 8.0  # ns for each state of the leakage transient
+
+
+def deck(cell, netlist, corner):
+    """The cell with a PWL source on each input, a load on its output and vdd from vvdd."""
+    inputs = [port for port in cell.ports if cell.directions.get(port) == "I"]
+    outputs = [port for port in cell.ports if cell.directions.get(port) == "O"]
+    nodes = " ".join(port.lower() for port in cell.ports)
+    lines = [f"* {cell.name} at {corner.name}", header(corner, netlist), f"xdut {nodes} {cell.name}",
+             "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    lines += [f"v{port.lower()} {port.lower()} 0 pwl(0 0 1 0)" for port in inputs]
+    lines += [f"c{port.lower()} {port.lower()} 0 1f" for port in outputs]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def settle(load):
+    """ns after an edge for the output to settle, from the load in pF."""
+    return 1.5 + 30.0 * load
+
+
+class Bench:
+    """Benches of a rising-edge flop with data D and select DE (Q = DE ? D : Q)."""
+
+    def __init__(self, cell, netlist, corner, folder):
+        self.cell = cell
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.netlist = netlist
+        self.session = Session(folder, deck(cell, netlist, corner))
+
+    @property
+    def transients(self):
+        return self.session.transients
+
+    def close(self):
+        self.session.close()
+
+    def run(self, waves, load, stop, measures, step=None):
+        setup = [alter(f"v{port.lower()}", points) for port, points in waves.items()]
+        setup.append(f"alter cq = {load * 1e-12:.6e}")
+        # ngspice stalls at a stop time that is a whole number of steps, so the stop
+        # goes up to a whole 0.1 ns and then 0.5 ps on, clear of the 1 ps grid of the PWL corners
+        stop = math.ceil(stop * 10 + 0.5) / 10 + 0.0005
+        step = step or STEP
+        return self.session.transient(setup, step * 1e-9, stop * 1e-9, measures, tmax=step * 1e-9)
+
+    def wave(self, level, edges):
+        return pwl(level, edges, self.vdd)
+
+    def half(self):
+        return self.vdd / 2

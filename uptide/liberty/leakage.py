@@ -1,0 +1,93 @@
+from pathlib import Path
+
+from uptide.liberty.bench import LEAKAGE_SEGMENT, RAIL
+from uptide.liberty.spice import Session, SimulationError, header
+from uptide.liberty.waves import FAST
+
+
+class Leakage:
+    def leakage(self):
+        """Leakage power (pW) in every state of CLK, D, DE and Q.
+
+        A transient walks through the states and records every node at the end of each.
+        The held nodes settle through off devices for microseconds, so the power comes from
+        operating points started from those voltages (.nodeset), all sources counted."""
+        v = self.vdd
+        ns = 1e-9
+        states = [(clock, data, enable, q) for clock in (0, 1) for data in (0, 1) for enable in (0, 1) for q in (0, 1)]
+        clock_edges, data_edges, enable_edges = [], [], []
+        levels = {"CLK": 0, "D": 0, "DE": 1}
+        segment = LEAKAGE_SEGMENT
+        ends = []
+        time = 0.0
+
+        def move(pin, edges, target, at):
+            if levels[pin] != target:
+                edges.append((at, FAST))
+                levels[pin] = target
+
+        for clock, data, enable, q in states:
+            begin = time
+            # load q: DE high, D at q, a rising clock edge
+            if levels["CLK"] == 1:
+                move("CLK", clock_edges, 0, begin + 0.5)
+            move("DE", enable_edges, 1, begin + 1.0)
+            move("D", data_edges, q, begin + 1.0)
+            move("CLK", clock_edges, 1, begin + 2.0)
+            move("CLK", clock_edges, clock, begin + 3.5)
+            move("D", data_edges, data, begin + 4.0)
+            move("DE", enable_edges, enable, begin + 4.0)
+            ends.append(begin + segment - 0.2)
+            time += segment
+        waves = {"CLK": self.wave(0, clock_edges), "D": self.wave(0, data_edges), "DE": self.wave(1, enable_edges)}
+        inner = sorted({net for device in self.cell.devices for net in (device.drain, device.gate, device.source)}
+                       - set(self.cell.ports))
+        measures = {}
+        for index, end in enumerate(ends):
+            measures[f"q{index}"] = f"FIND v(q) AT={end * ns}"
+            for number, net in enumerate(inner):
+                measures[f"n{index}_{number}"] = f"FIND v(xdut.{net}) AT={end * ns}"
+        values = self.run(waves, 0.001, time, measures)
+        missing = [name for name, value in values.items() if value is None]
+        if missing:
+            raise SimulationError(f"{self.session.folder}/session.log: leakage run gave no {', '.join(missing[:4])}")
+
+        # OPERATING POINTS
+        nodes = " ".join(port.lower() for port in self.cell.ports)
+        lines = [f"* {self.cell.name} leakage at {self.corner.name}", header(self.corner, self.netlist)]
+        prints = {}
+        for index, state in enumerate(states):
+            if abs(values[f"q{index}"] - state[3] * v) > RAIL * v:
+                raise SimulationError(f"{self.session.folder}/session.log: leakage state {state} did not hold Q")
+            levels = dict(zip(("clk", "d", "de"), state[:3]))
+            lines.append(f".subckt state{index}")
+            lines.append(f"xdut {nodes} {self.cell.name}")
+            lines.append(f"vvdd vdd 0 {v:g}")
+            lines.append("vvss vss 0 0")
+            for pin, level in levels.items():
+                lines.append(f"v{pin} {pin} 0 {level * v:g}")
+            lines.append(".ends")
+            lines.append(f"x{index} state{index}")
+            lines.append(f".nodeset v(x{index}.q)={values[f'q{index}']:.6g}")
+            for number, net in enumerate(inner):
+                lines.append(f".nodeset v(x{index}.xdut.{net})={values[f'n{index}_{number}']:.6g}")
+            terms = [f"v(x{index}.vdd) * i(v.x{index}.vvdd)"]
+            terms += [f"v(x{index}.{pin}) * i(v.x{index}.v{pin})" for pin in levels]
+            prints[f"p{index}"] = "-(" + " + ".join(terms) + ")"
+            prints[f"o{index}"] = f"v(x{index}.q)"
+        lines.append(".option klu abstol=1e-9 vntol=1e-5 itl1=1000")
+        lines.append(".end")
+        session = Session(Path(self.session.folder) / "leakage", "\n".join(lines) + "\n")
+        try:
+            found_values = session.operating_point([], prints)
+        finally:
+            session.close()
+        found = {}
+        for index, state in enumerate(states):
+            power, q = found_values.get(f"p{index}"), found_values.get(f"o{index}")
+            if power is None or q is None:
+                raise SimulationError(f"{session.folder}/session.log: no operating point for {state}")
+            if abs(q - state[3] * v) > RAIL * v:
+                raise SimulationError(f"{session.folder}/session.log: the operating point of {state} lost Q")
+            found[state] = power * 1e12
+        return found

@@ -5,7 +5,7 @@ make signoff    # builds the library and runs signoff run signoff/uptide.toml
 make test       # runs the unit tests
 ```
 
-Each command does all of its set-up on a fresh machine. It creates the virtual environment `.venv` with `python3 -m venv .venv && .venv/bin/pip install -e '.[test]'` on first use, and `make signoff` then generates the GDS, LEF and extracted netlist of every cell before it calls the sign-off tool.
+Each command does all of its set-up on a fresh machine. It creates the virtual environment `.venv` with `python3 -m venv .venv && .venv/bin/pip install -e '.[test]'` on first use, and `make signoff` then generates the GDS, LEF, extracted netlist and Liberty files of every cell before it calls the sign-off tool.
 
 The project needs these tools on PATH, and installs none of them itself except through `.ci/run`:
 
@@ -36,11 +36,11 @@ Before a cell is drawn, `uptide.kitcheck` reads the kit's Liberty files and conf
 
 ## Cells
 
-Only uptide_dfe_1 is drawn. It is 14.88 um wide (31 sites), the plan's budget, against 17.76 um for the kit composite, and passes drc, lvs, pex, lef, abutment and original in `signoff run`; doc/layout_notes.md gives its placement and channel. It has no Liberty file yet. The other cells stand on signoff/pending until they are drawn.
+Only uptide_dfe_1 is drawn. It is 14.88 um wide (31 sites), the plan's budget, against 17.76 um for the kit composite, and passes drc, lvs, pex, lef, abutment and original in `signoff run`; doc/layout_notes.md gives its placement and channel. It is characterised at both locked corners (doc/characterisation.md), and doc/sizing.md and doc/input_capacitance.md hold its sizing study and input capacitance. The other cells stand on signoff/pending until they are drawn.
 
 | cell | next state | asynchronous | release | built |
 |---|---|---|---|---|
-| uptide_dfe_1 | DE ? D : Q | none | first, central | schematic, layout, LEF and Verilog function; no Liberty |
+| uptide_dfe_1 | DE ? D : Q | none | first, central | schematic, layout, LEF, Liberty at both corners, Verilog with timing |
 | uptide_dfre_1 | DE ? D : Q | RESET_B low clears | first, central | no |
 | uptide_dfs_1 | D | SET_B low sets | first, central | no |
 | uptide_sdfre_1 | SE ? SI : (DE ? D : Q) | RESET_B low clears | first, central | no |
@@ -87,12 +87,12 @@ The ports of uptide_dfe_1, in the order of its CDL:
 | GDS | build/gds/CELL.gds | `make gds` | no |
 | LEF | lef/CELL.lef | `make lef` writes build/lef/CELL.lef | yes, and equal to the rebuilt one |
 | extracted netlist | build/extracted/CELL.spice | `make extract` | no |
-| Verilog | verilog/CELL.v | hand-written, function only for now | yes |
-| Liberty | lib/uptide_CORNER.lib | not built yet | |
+| Verilog | verilog/CELL.v | `python -m uptide.verilog` from the typical Liberty | yes, and `make verilog` checks it |
+| Liberty | lib/uptide_CORNER.lib | `make lib` writes build/lib/uptide_CORNER.lib | yes, and equal to the rebuilt one within 1% |
 | datasheet | doc/datasheets/CELL.md | not built yet | |
 | kit coverage | doc/kit_coverage.md | `make kitcheck` | yes |
 
-The committed LEF is a `[[rebuilt]]` view, so sign-off fails when it differs from the one just built. After a change to the layout, copy build/lef/CELL.lef to lef/ and commit it with the change.
+The committed LEF and Liberty files are `[[rebuilt]]` views, so sign-off fails when they differ from the ones just built. After a change to the layout, copy build/lef/CELL.lef to lef/; after a change that moves a figure, copy build/lib/*.lib to lib/ and run `python -m uptide.verilog`; commit them with the change.
 
 ## Make targets
 
@@ -101,7 +101,8 @@ The committed LEF is a `[[rebuilt]]` view, so sign-off fails when it differs fro
 | venv | creates .venv and installs the package with its test extras |
 | gds, lef | runs the generator for every cell |
 | extract | `signoff extract` for every cell |
-| verilog | checks that every cell has its committed Verilog |
+| lib | characterises every cell at every corner into build/lib (`python -m uptide.liberty`), with the transient count in build/lib/runs.csv |
+| verilog | checks that the committed Verilog equals the one written from the committed typical Liberty |
 | kitcheck | rewrites doc/kit_coverage.md (`python -m uptide.kitcheck --check` only compares) |
 | pinaccess | checks the pin span and Metal2 clearance of each committed LEF (`uptide.pingeometry`), then places it in OpenROAD at every Metal2 track phase of the platform, in both flips, and requires an access point on every pin |
 | test | the unit tests |
@@ -125,9 +126,10 @@ signoff/pending holds one row for each item that is not met or not built yet, as
 
 1. install
 2. GDS, LEF and extracted netlist of every cell, and the Verilog check
-3. unit tests (`make test`)
-4. kit check (`python -m uptide.kitcheck --check`)
-5. pin access
-6. signoff/pending, then `signoff run signoff/uptide.toml`
+3. characterisation (`make lib`)
+4. unit tests (`make test`)
+5. kit check (`python -m uptide.kitcheck --check`)
+6. pin access
+7. signoff/pending, then `signoff run signoff/uptide.toml`
 
 The run fails when any stage fails, or when the sign-off ends in anything but `SIGNOFF PASS` or `SIGNOFF OPEN`.
