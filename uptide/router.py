@@ -218,11 +218,10 @@ class Router:
         if not toward_trunk:
             return None
         # Metal2 first: a branch on Metal2 lets the trunks of other nets pass under it,
-        # as in a two-layer channel, where a Metal1 branch would close the channel
-        # A port keeps Metal1 branches, since its pin keeps Metal2 away.
+        # as in a two-layer channel, where a Metal1 branch would close the channel.
+        # A port keeps Metal1 branches, since its pin keeps Metal2 away. Next to the
+        # strip the two vias would stand closer than V1.b, or their landings closer than M1.b.
         found = []
-        # Next to the strip the two vias would stand closer than V1.b, or their landings
-        # closer than M1.b
         _, via_y = self._strip_landing(terminal)
         short, long = self.prims.landing
         far = abs(via_y - y) >= max(self.prims.via + self.prims.via_space,

@@ -22,7 +22,7 @@ Thresholds follow the kit: delay at 50%, slew from 20% to 80%, and input edges a
 
 A constraint is the least offset at which CLK to Q stays within 5% of its settled value (the offset at 1.5 ns) and Q reaches its new rail. Where Q must not switch (DE storing the held value), the offset is a cliff, and the run must leave Q at its rail without crossing half the supply.
 
-- The first point of a table is searched from a guess with up to 12 runs. Each later point starts from its neighbour's result, 4 ps either side, and is capped at 4 runs. Where those 4 runs do not bracket the limit, the point is searched again like a first point.
+- The first point of a table is searched from a guess with up to 12 runs. Each later point starts from its neighbour's result, 4 ps either side, and is capped at 4 runs. Where those 4 runs do not bracket the limit, which on this coarse grid is most points, the point is searched again like a first point, so the cap of 4 is not met.
 - The passing end of the final bracket is written. At a cliff it gets a guard of max(5 ps, 5%), and the bracket must be narrower than the guard (design review R4).
 - DE is searched with D at the other value from the one held, for a held 0 and a held 1, at every point, and the worse is written (second review, S2).
 
@@ -52,7 +52,7 @@ The characteriser counts the transients it starts and writes them per cell and c
 | typ_1p20V_25C | 1881 |
 | slow_1p08V_125C | 1893 |
 
-It took 537 s of wall time and 57 min of user CPU on 8 workers, about 28 min on 2 cores, over the budget. Most of the count is in the constraint tables, where the 4-run search from the neighbouring point rarely brackets the limit and falls back to a first-point search of 12 runs, and DE doubles every search for its two held levels. That search is the next lever, and the overrun stands on signoff/pending.
+It took 537 s of wall time and 57 min of user CPU on 8 workers. In .ci/run on a fresh clone the same stage took 3792 s of CPU, 31.6 min on 2 cores, over the budget. Most of the count is in the constraint tables, where the 4-run search from the neighbouring point rarely brackets the limit and falls back to a first-point search of 12 runs, and DE doubles every search for its two held levels. That search is the next lever, and the overrun stands on signoff/pending.
 
 ## Results
 
