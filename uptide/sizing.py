@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from uptide.kit import KitError, kit_root, stdcell_dir
+from uptide.liberty import spice
 from uptide.netlist import NetlistError, read_cdl
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -306,18 +307,12 @@ def read_measures(path, names):
 
 
 def prepare_run(folder, kit):
-    lines = ["set num_threads=1"]
-    for name in ("psp103.osdi", "psp103_nqs.osdi"):
-        osdi = kit / "libs.tech" / "ngspice" / "osdi" / name
-        if not osdi.is_file():
-            raise SizingError(f"{osdi}: not found")
-        lines.append(f"osdi {osdi}")
     folder.mkdir(parents=True, exist_ok=True)
     for old in list(folder.glob("*.sp")) + list(folder.glob("*.log")):
         old.unlink()
-    # ngspice reads .spiceinit from its working folder, which keeps the OSDI
-    # models and the thread count out of the repository
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # ngspice reads .spiceinit from its working folder: the characteriser's, with the
+    # OSDI models and one thread
+    (folder / ".spiceinit").write_text(spice.spiceinit())
 
 
 def run_ngspice(folder, name, deck):
@@ -346,11 +341,9 @@ def ngspice_version():
 
 
 def _models(kit):
-    models = kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    if not models.is_file():
-        raise SizingError(f"{models}: not found")
-    return [f".lib {models} {PROCESS}", f".temp {TEMPERATURE}",
-            f"vdd vdd 0 {VDD}", "vss vss 0 0"]
+    """The characteriser's model sections at the typical corner, and the supplies."""
+    corner = spice.Corner("typ", "tt", VDD, TEMPERATURE)
+    return spice.models(corner).splitlines() + [f"vdd vdd 0 {VDD}", "vss vss 0 0"]
 
 
 def fanout_deck(fanout, kit, cells):
@@ -668,8 +661,8 @@ def render(study, command=COMMAND):
         "## Runs",
         "",
         f"- Command `{command}`, with {study.version}, one thread and a maximum time step of {STEP_PS:g} ps.",
-        f"- Corner tt, {VDD:.2f} V, {TEMPERATURE} C, with the kit's cornerMOSlv.lib section {PROCESS} and "
-        "its PSP 103 OSDI models, as in the kit's own ngspice testbenches.",
+        f"- Corner tt, {VDD:.2f} V, {TEMPERATURE} C, with the model sections and OSDI models that the "
+        f"characteriser loads (cornerMOSlv.lib section {PROCESS}).",
         "- sg13g2_inv_1 from the kit's sg13g2_stdcell SPICE netlist "
         f"({unit.wn:.2f} um N, {unit.wp:.2f} um P).",
     ]

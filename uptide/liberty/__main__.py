@@ -30,7 +30,6 @@ def task(job):
     name, corner, folder = job
     cell = read_cdl(ROOT / "cells" / f"{CELL}.cdl")
     flop = Flop(cell, ROOT / "build" / "extracted" / f"{CELL}.spice", corner, folder)
-    started = time.process_time()
     try:
         if name == "clock_to_q":
             points = [[flop.clock_to_q(slew, load) for load in LOADS] for slew in SLEWS]

@@ -62,6 +62,3 @@ class Bench:
 
     def wave(self, level, edges):
         return pwl(level, edges, self.vdd)
-
-    def half(self):
-        return self.vdd / 2

@@ -47,6 +47,11 @@ def corners(path=LIMITS):
 
 def header(corner, netlist):
     """Model sections, temperature and the cell's netlist, as signoff's own decks load them."""
+    return models(corner) + f'\n.include "{Path(netlist).resolve()}"'
+
+
+def models(corner):
+    """Model sections of the corner, the seed, the temperature and vdd as a parameter."""
     models = kit_root() / "libs.tech" / "ngspice" / "models"
     mos = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}[corner.process]
     diode = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}.get(corner.process, "dio_tt")
@@ -59,7 +64,6 @@ def header(corner, netlist):
         ".option seed=1",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
-        f'.include "{Path(netlist).resolve()}"',
     ])
 
 

@@ -27,7 +27,3 @@ def alter(source, points):
     """The ngspice command that sets a PWL source's points (times in ns)."""
     values = " ".join(f"{time * 1e-9:.6e} {volts:.6g}" for time, volts in points)
     return f"alter @{source}[pwl] = [ {values} ]"
-
-
-def final_level(points):
-    return points[-1][1]

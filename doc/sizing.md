@@ -110,7 +110,7 @@ Both edges are within the limit. The schematic sizes carry no wiring. With the e
 ## Runs
 
 - Command `python -m uptide.sizing`, with ngspice-45, one thread and a maximum time step of 0.5 ps.
-- Corner tt, 1.20 V, 25 C, with the kit's cornerMOSlv.lib section mos_tt and its PSP 103 OSDI models, as in the kit's own ngspice testbenches.
+- Corner tt, 1.20 V, 25 C, with the model sections and OSDI models that the characteriser loads (cornerMOSlv.lib section mos_tt).
 - sg13g2_inv_1 from the kit's sg13g2_stdcell SPICE netlist (0.74 um N, 1.12 um P).
 - cells/uptide_dfe_1.cdl, SHA-256 6a9bbf9e9209.
 - build/extracted/uptide_dfe_1.spice, SHA-256 e3e27ee3a7ee.
