@@ -75,14 +75,22 @@ def test_compare_finds_nothing(measured_cells):
     assert measure_template.compare(measure_template.pick(measured_cells)) == []
 
 
-def test_cells_differ_only_in_psd_edge(measured_cells):
-    # template.py states that sg13g2_sdfrbpq_1 agrees on NWell and takes the
-    # lowest pSD edge over the P devices from sg13g2_dfrbpq_1
-    differences = measure_template.differences(measured_cells)
-    assert list(differences) == ["PSD_P_Y"]
-    assert differences["PSD_P_Y"][DFR] == template.PSD_P_Y
-    assert differences["PSD_P_Y"][SDFR][0] > template.PSD_P_Y[0]
+def test_source_cells_agree(measured_cells):
+    # template.py states that sg13g2_sdfrbpq_1 agrees on the NWell and pSD edges beyond the sides
+    assert measure_template.differences(measured_cells) == {}
     assert measured_cells[SDFR]["NWELL_Y"] == template.NWELL_Y
+    assert measured_cells[SDFR]["PSD_P_Y"] == template.PSD_P_Y
+
+
+def test_edges_are_those_beyond_the_sides(measured_cells):
+    # Both flops dip their NWell and pSD lower inside the cell than at the sides
+    layout = measure_template.open_layout()
+    rules = kit_rules()
+    for layer_name, constant in (("NWell.drawing", "NWELL_Y"), ("pSD.drawing", "PSD_P_Y")):
+        index = layout.find_layer(*rules.layer(layer_name))
+        lowest = min(polygon.bbox().bottom for polygon in db.Region(layout.cell(DFR).begin_shapes_rec(index)).merged().each()
+                     if polygon.bbox().top > template.HEIGHT // 2)
+        assert lowest < measured_cells[DFR][constant][0]
 
 
 def test_site_and_height_match_core_site():
@@ -131,7 +139,7 @@ EDITS = {
     "VDD_RAIL": ("Metal1.drawing", cut(0, 3560, 12960, 3570)),
     "NWELL_Y": ("NWell.drawing", grow(-240, 4170, 13200, 4180)),
     "NWELL_PAST": ("NWell.drawing", widen(10)),
-    "PSD_P_Y": ("pSD.drawing", grow(10555, 1650, 12560, 1660)),
+    "PSD_P_Y": ("pSD.drawing", grow(-70, 1750, 13030, 1760)),
     "PSD_TIE_Y": ("pSD.drawing", cut(-70, 170, 13030, 180)),
     "PSD_PAST": ("pSD.drawing", widen(10)),
     "VSS_TIE_Y": ("Activ.drawing", cut(0, -150, 12960, -140)),
@@ -145,6 +153,30 @@ def test_moved_edge_is_a_mismatch(kit_layout, tmp_path, name):
     path = write_copy(kit_layout, tmp_path / "moved.gds", edit=(DFR, layer, function))
     found = measure_template.compare(measure_template.measure(path))
     assert [entry[0] for entry in found] == [name]
+
+
+@pytest.mark.parametrize("layer, box", [
+    ("NWell.drawing", (2000, 1600, 9000, 1750)),
+    ("pSD.drawing", (2000, 1500, 9000, 1760)),
+])
+def test_notch_inside_the_cell_leaves_the_template(kit_layout, tmp_path, layer, box):
+    path = write_copy(kit_layout, tmp_path / "notch.gds", edit=(DFR, layer, grow(*box)))
+    assert measure_template.compare(measure_template.measure(path)) == []
+
+
+@pytest.mark.parametrize("layer, side, edit", [
+    ("NWell.drawing", "left", (-240, 1740, 0, 1750)),
+    ("NWell.drawing", "right", (12960, 1740, 13200, 1750)),
+    ("pSD.drawing", "left", (-70, 1750, 0, 1760)),
+    ("pSD.drawing", "right", (12960, 1750, 13030, 1760)),
+])
+def test_edge_lower_on_one_side_fails(kit_layout, tmp_path, layer, side, edit):
+    path = write_copy(kit_layout, tmp_path / "side.gds", edit=(DFR, layer, grow(*edit)))
+    low = edit[1]
+    with pytest.raises(MeasureError, match=f"{DFR}: {layer} spans y = .* beyond the left side and .* beyond the right") as caught:
+        measure_template.measure(path)
+    left, right = re.findall(r"\((\d+), \d+\)", str(caught.value))
+    assert (int(left) == low) == (side == "left") and (int(right) == low) == (side == "right")
 
 
 def test_moved_edge_in_other_cell_is_reported(kit_layout, tmp_path):

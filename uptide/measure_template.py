@@ -78,6 +78,20 @@ def _band_across(cell, region, layer_name, box, y):
     raise MeasureError(f"{cell.name}: no full-width {layer_name} across the cell edge at y = {cell.nm(y - box.bottom)} nm")
 
 
+def _end_band(cell, region, layer_name, box, past, y):
+    """Y interval of the region beyond both sides of the cell, where a neighbour meets it."""
+    found = {}
+    for side, left, right in (("left", box.left - past, box.left), ("right", box.right, box.right + past)):
+        bands = [band for band in _full_width_bands(region, left, right) if band[0] < y < band[1]]
+        if not bands:
+            raise MeasureError(f"{cell.name}: no {layer_name} beyond the {side} side at y = {cell.nm(y - box.bottom)} nm")
+        found[side] = bands[0]
+    if found["left"] != found["right"]:
+        low, high = (tuple(cell.nm(value - box.bottom) for value in found[side]) for side in ("left", "right"))
+        raise MeasureError(f"{cell.name}: {layer_name} spans y = {low} nm beyond the left side and {high} nm beyond the right")
+    return found["left"]
+
+
 def _past(cell, layer_name, shape_box, box):
     left = cell.nm(box.left - shape_box.left)
     right = cell.nm(shape_box.right - box.right)
@@ -103,9 +117,12 @@ def measure_cell(layout, name, rules=None):
     result["VDD_RAIL"] = y_range(*_band_across(cell, metal1, "Metal1.drawing", box, box.top))
 
     # NWELL
+    # Edges are taken beyond the cell sides, where the neighbour meets them.
+    # Inside the kit's flops the well dips lower than at the sides.
+    upper = box.bottom + box.height() * 3 // 4
     nwell = cell.region("NWell.drawing")
-    result["NWELL_Y"] = y_range(nwell.bbox().bottom, nwell.bbox().top)
     result["NWELL_PAST"] = _past(cell, "NWell.drawing", nwell.bbox(), box)
+    result["NWELL_Y"] = y_range(*_end_band(cell, nwell, "NWell.drawing", box, result["NWELL_PAST"], upper))
 
     # PSD
     # The substrate tie implant crosses the lower edge. The implant over the
@@ -122,13 +139,13 @@ def measure_cell(layout, name, rules=None):
         raise MeasureError(f"{name}: no pSD.drawing over the substrate tie at the lower edge")
     if devices.is_empty():
         raise MeasureError(f"{name}: no pSD.drawing over the P devices in NWell")
-    result["PSD_P_Y"] = y_range(devices.bbox().bottom, devices.bbox().top)
     result["PSD_TIE_Y"] = y_range(tie.bbox().bottom, tie.bbox().top)
     past_devices = _past(cell, "pSD.drawing over the P devices", devices.bbox(), box)
     past_tie = _past(cell, "pSD.drawing over the substrate tie", tie.bbox(), box)
     if past_devices != past_tie:
         raise MeasureError(f"{name}: pSD.drawing passes the cell by {past_devices} nm over the P devices and {past_tie} nm over the tie")
     result["PSD_PAST"] = past_devices
+    result["PSD_P_Y"] = y_range(*_end_band(cell, devices, "pSD.drawing", box, past_devices, upper))
 
     # TIE STRIPS
     active = cell.region("Activ.drawing")

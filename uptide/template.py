@@ -14,12 +14,13 @@ TRACK_Y = 480  # Metal1 pitch of the platform's make_tracks.tcl
 VSS_RAIL = (-220, 220)
 VDD_RAIL = (3560, 4000)
 
-# NWELL, sg13g2_dfrbpq_1 (lowest edge; sg13g2_sdfrbpq_1 agrees)
-NWELL_Y = (1740, 4170)
+# NWELL beyond the cell sides, sg13g2_dfrbpq_1 (sg13g2_sdfrbpq_1 agrees)
+# Kit cells put N diffusion 310 nm under this edge, so a lower edge past the side breaks NW.d.
+NWELL_Y = (1750, 4170)
 NWELL_PAST = 240  # beyond each side of the cell
 
-# PSD, sg13g2_dfrbpq_1 (the lowest edge over the P devices is that cell's)
-PSD_P_Y = (1660, 3600)
+# PSD beyond the cell sides, sg13g2_dfrbpq_1 (sg13g2_sdfrbpq_1 agrees)
+PSD_P_Y = (1760, 3600)
 PSD_TIE_Y = (-180, 180)
 PSD_PAST = 70
 

@@ -53,3 +53,9 @@ The master-slave junction carries six nets (b1, clkn, clkp, m_n, the master inpu
 The remaining nets are placed by the search, which takes the net with the fewest routes next and jumps back over unrelated choices. Without the track names the search ended with `net m_n: no track is free from x = 7.630 to 11.905 um` after 64 attempts, on the earlier placement with the clock device at the latch node.
 
 After routing, pieces of one net that stand closer than M1.b or M2.b (a Via1 landing beside a jog of its own net, for example) are joined by fillers, since the deck measures space on merged metal.
+
+## Row edges
+
+The NWell and the pSD over the P devices pass the cell sides by 0.24 um and 0.07 um, as in the kit's cells, so a neighbour meets them beyond our boundary. Their lower edges there are the kit's values at the cell sides, 1.75 um for NWell and 1.76 um for pSD. Inside the kit's flops both dip lower (NWell to 1.74 um, pSD to 1.66 um), and the template first took those lowest edges. Many kit cells (sg13g2_a21oi_1, sg13g2_a21o_2, sg13g2_and2_1 among them) put N diffusion exactly 0.31 um under their own NWell edge, near their sides, so our 1.74 um edge beyond the side stood 0.30 um from it and broke NW.d.
+
+The register block found this: its first routed GDS had 4 NW.d markers where uptide_dfe_1 abutted sg13g2_a21oi_1, while the abutment check, with its default neighbours (sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1), had passed on the same cell in every earlier CI run. With sg13g2_a21oi_1 and sg13g2_a21o_2 added as neighbours it failed with 34 NW.d markers. `uptide.measure_template` now takes both edges beyond the two sides and fails when the sides differ, the abutment check also lays sg13g2_a21oi_1 and sg13g2_a21o_2 beside our cells (`library.abuts` in signoff/uptide.toml), and the planted fault tests/faults/nwell_edge_low.patch moves the NWell edge back to 1.74 um, which must fail abutment. Only the NWell and pSD edges of uptide_dfe_1 moved, and its LEF is unchanged.
