@@ -6,7 +6,12 @@ CONFIG := signoff/uptide.toml
 # Read when a recipe runs, after the venv exists
 CELLS = $(shell $(PYTHON) -c 'from uptide.cells import CELLS; print(*CELLS)')
 
-.PHONY: all venv gds lef extract lib verilog kitcheck pinaccess test signoff check clean have-cells
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_CORES ?= 2
+BLOCK_RUN := build/block
+BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/uptide_regs/base
+
+.PHONY: all venv gds lef extract lib verilog kitcheck pinaccess block block-flow block-drc test signoff check clean have-cells
 
 all: extract
 
@@ -42,6 +47,27 @@ lib: extract
 verilog: have-cells
 	$(PYTHON) -m uptide.verilog --check $(CELLS)
 
+# REGISTER BLOCK
+block: lef
+	$(MAKE) --no-print-directory block-flow
+
+# Reads the GDS and LEF that are there, so CI can run it beside characterisation.
+# The flow starts afresh, since it does not take a cell's new GDS as a change.
+block-flow: have-cells
+	@for cell in $(CELLS); do \
+	  test -f build/gds/$$cell.gds || { echo "build/gds/$$cell.gds is missing: run make gds first"; exit 1; }; \
+	done
+	rm -rf $(BLOCK_RUN)
+	mkdir -p $(BLOCK_RUN)
+	$(MAKE) -C $(BLOCK_RUN) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(BLOCK_CORES)
+	$(PYTHON) -m uptide.blockcells --top uptide_regs --rtl block/uptide_regs.v \
+	  --synthesised $(BLOCK_RESULTS)/1_2_yosys.v --final $(BLOCK_RESULTS)/6_final.v
+
+# The kit's whole deck on the block's GDS, density and antenna rules included
+block-drc: venv
+	$(PYTHON) -m uptide.blockdrc --gds $(BLOCK_RESULTS)/6_final.gds --top uptide_regs \
+	  --run build/block_drc --report block/drc_report.md --mp 2
+
 # CHECKS OF OUR OWN
 kitcheck: venv
 	$(PYTHON) -m uptide.kitcheck
@@ -58,10 +84,11 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: lib verilog
+signoff: lib verilog block
 	$(SIGNOFF) run $(CONFIG)
 
-check: lib verilog
+check: lib verilog block
+	$(MAKE) --no-print-directory block-drc
 	$(MAKE) --no-print-directory test
 	$(SIGNOFF) run $(CONFIG)
 

@@ -43,7 +43,7 @@ Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Ca
      - Yosys's dfflibmap has no target for an enable flop with reset or set, and OpenROAD's scan_replace turned some of our cells into scan cells or kit cells. The routed block then lacked several cells, central ones among them.
      - high
      - block/ gives the flow a DFF_MAP_FILE that maps the enable, enable-reset, enable-set and set flop types to our cells. One register of each cell that must stay unscanned is instantiated by name and kept out of scan insertion. scan_replace and execute_dft_plan run in hooks of the flow.
-     - The routed check of ``signoff run`` (the block uses every row cell), with a block test that lists how each cell entered the netlist. The block is not built yet and stands as ``uptide:routed:run``.
+     - The routed check of ``signoff run`` on the register block of block/, which uses every row cell. After each flow run ``python -m uptide.blockcells`` lists how each cell entered the netlist, fails when a cell of the library is missing, and fails when the RTL has more enable register bits than the netlist has Uptide enable cells (tests/test_blockcells.py). Only uptide_dfe_1 is drawn, so block/dff_map.v maps only $_DFFE_PP_ to a cell of ours. The other three types and the scan hooks stand as ``plan:block:flop_map`` and ``plan:block:scan_insertion``.
    * - R7
      - GDS is not committed, and CI built some cells after the block. On a fresh clone the flow then found LEF cells with no GDS and failed.
      - medium

@@ -1,0 +1,15 @@
+// Flop types that Yosys leaves after dfflegalize, mapped to Uptide cells where one is drawn and to kit flops otherwise.
+
+// UPTIDE CELLS
+module $_DFFE_PP_ (input C, input D, input E, output Q);
+  uptide_dfe_1 _TECHMAP_REPLACE_ (.CLK(C), .D(D), .DE(E), .Q(Q));
+endmodule
+
+// KIT CELLS
+module $_DFF_P_ (input C, input D, output Q);
+  sg13g2_dfrbpq_1 _TECHMAP_REPLACE_ (.CLK(C), .D(D), .RESET_B(1'b1), .Q(Q));
+endmodule
+
+module $_DFF_PN0_ (input C, input D, input R, output Q);
+  sg13g2_dfrbpq_1 _TECHMAP_REPLACE_ (.CLK(C), .D(D), .RESET_B(R), .Q(Q));
+endmodule

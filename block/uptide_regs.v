@@ -1,0 +1,39 @@
+// Control registers written over a small bus, with sampled events and an interrupt.
+module uptide_regs (
+  input  wire       clk,
+  input  wire       rst_n,
+  input  wire       wr,
+  input  wire [1:0] addr,
+  input  wire [7:0] wdata,
+  input  wire [7:0] events,
+  output wire [7:0] rdata,
+  output wire [7:0] ctrl,
+  output reg        irq
+);
+
+  reg [7:0] ctrl_q;  // written before irq is enabled, so no reset
+  reg [7:0] mask_q;
+  reg [7:0] events_q;
+
+  // WRITE PORT
+  always @(posedge clk) begin
+    if (wr && addr == 2'd0) ctrl_q <= wdata;
+    if (wr && addr == 2'd1) mask_q <= wdata;
+  end
+
+  // EVENTS AND INTERRUPT
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      events_q <= 8'd0;
+      irq <= 1'b0;
+    end else begin
+      events_q <= events;
+      irq <= ctrl_q[0] & |(events_q & mask_q);
+    end
+  end
+
+  // READ PORT
+  assign rdata = addr[1] ? events_q : (addr[0] ? mask_q : ctrl_q);
+  assign ctrl = ctrl_q;
+
+endmodule

@@ -1,0 +1,2 @@
+[library]
+cells = ["uptide_dfe_1"]

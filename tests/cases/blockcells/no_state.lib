@@ -1,0 +1,7 @@
+library (no_state) {
+  cell (broken_1) {
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+    }
+  }
+}

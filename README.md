@@ -14,7 +14,7 @@ The project needs these tools on PATH, and installs none of them itself except t
 | python3 (3.11 or later, with venv) | the generator, the kit check and the tests |
 | `signoff` | sign-off, and the extracted netlists (`signoff extract`); it is installed on the machine in /opt/signoff, not by this project |
 | KLayout, Magic, Netgen, ngspice | run by `signoff` for DRC, extraction, LVS and simulation |
-| OpenROAD | the pin access check |
+| OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`, `/opt/orfs/flow` when unset) | the pin access check and the register block |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` when PDK_ROOT is unset).
 
@@ -36,7 +36,7 @@ Before a cell is drawn, `uptide.kitcheck` reads the kit's Liberty files and conf
 
 ## Cells
 
-Only uptide_dfe_1 is drawn. It is 14.88 um wide (31 sites), the plan's budget, against 17.76 um for the kit composite, and passes drc, lvs, pex, lef, abutment and original in `signoff run`; doc/layout_notes.md gives its placement and channel. It is characterised at both locked corners (doc/characterisation.md), and doc/sizing.md and doc/input_capacitance.md hold its sizing study and input capacitance. The other cells stand on signoff/pending until they are drawn.
+Only uptide_dfe_1 is drawn. It is 14.88 um wide (31 sites), the plan's budget, against 17.76 um for the kit composite, and passes drc, lvs, pex, lef, abutment and original in `signoff run`; doc/layout_notes.md gives its placement, channel and row edges. It holds the 16 enable register bits of the register block in block/, which passes the routed check. It is characterised at both locked corners (doc/characterisation.md), and doc/sizing.md and doc/input_capacitance.md hold its sizing study and input capacitance. The other cells stand on signoff/pending until they are drawn.
 
 | cell | next state | asynchronous | release | built |
 |---|---|---|---|---|
@@ -64,6 +64,12 @@ The ports of uptide_dfe_1, in the order of its CDL:
 | Q | output | stored value |
 | VDD | supply | power |
 | VSS | supply | ground |
+
+## Register block
+
+block/ holds a small control block for the ORFS ihp-sg13g2 platform that uses our cells beside the kit's, and block/README.md describes it. `make block` runs the flow from RTL to GDS in build/block and then `python -m uptide.blockcells`, which fails when a cell of the library is missing from the final netlist or an enable register was built from a kit flop and a mux. The final database and GDS are the `[routed]` block of `signoff run`.
+
+`make block-drc` runs the kit's whole KLayout deck on the block's GDS after the platform's fill, the density, antenna and extra rules included, one run of run_drc.py per rule table (`python -m uptide.blockdrc`). It writes block/drc_report.md, which is committed, and fails when a table does not run or when a rule with markers has no `plan:block_drc:RULE` row on signoff/pending.
 
 ## Layout flow
 
@@ -105,9 +111,12 @@ The committed LEF and Liberty files are `[[rebuilt]]` views, so sign-off fails w
 | verilog | checks that the committed Verilog equals the one written from the committed typical Liberty |
 | kitcheck | rewrites doc/kit_coverage.md (`python -m uptide.kitcheck --check` only compares) |
 | pinaccess | checks the pin span and Metal2 clearance of each committed LEF (`uptide.pingeometry`), then places it in OpenROAD at every Metal2 track phase of the platform, in both flips, and requires an access point on every pin |
+| block | draws every cell, then runs `block-flow` |
+| block-flow | runs the register block through ORFS afresh in build/block with the GDS and LEF that are there, then `python -m uptide.blockcells` on its netlists |
+| block-drc | the kit's whole DRC deck on the block's GDS, with block/drc_report.md |
 | test | the unit tests |
-| signoff | builds every view, then `signoff run signoff/uptide.toml` |
-| check | builds every view, then the unit tests and `signoff run` |
+| signoff | builds every view and the register block, then `signoff run signoff/uptide.toml` |
+| check | builds every view and the register block, then the block DRC, the unit tests and `signoff run` |
 | clean | removes build/ |
 
 ## Sign-off and the pending list
@@ -126,10 +135,12 @@ signoff/pending holds one row for each item that is not met or not built yet, as
 
 1. install
 2. GDS, LEF and extracted netlist of every cell, and the Verilog check
-3. characterisation (`make lib`)
-4. unit tests (`make test`)
-5. kit check (`python -m uptide.kitcheck --check`)
-6. pin access
-7. signoff/pending, then `signoff run signoff/uptide.toml`
+3. characterisation (`python -m uptide.liberty`, as `make lib` runs it), with the register block's flow (`make block-flow`) running beside it in the background
+4. block flow, which waits for the flow to end and prints its CPU time against its budget of 10 min on 2 cores
+5. block DRC (`make block-drc`), which also fails when block/drc_report.md differs from the committed one
+6. unit tests (`make test`)
+7. kit check (`python -m uptide.kitcheck --check`)
+8. pin access
+9. signoff/pending, then `signoff run signoff/uptide.toml`
 
 The run fails when any stage fails, or when the sign-off ends in anything but `SIGNOFF PASS` or `SIGNOFF OPEN`.

@@ -1,0 +1,62 @@
+This report is written by `python -m uptide.blockdrc` from build/block/results/ihp-sg13g2/uptide_regs/base/6_final.gds, top cell uptide_regs. It ran the kit's run_drc.py once per rule table, 2 runs at a time, each with `--topcell uptide_regs --mp 1 --density_thr 1` and with `--table NAME` for a table of ihp-sg13g2.drc, `--density_only`, `--antenna_only`, or `--no_feol --no_beol --no_offgrid --no_angle --no_density` for the extra rules of sg13g2_maximal. That last run also checks the forbidden and pin tables, so their rules were taken out of it and counted from their own runs.
+
+The GDS holds pin shapes on 8/2, 10/2, 30/2, 126/2, 134/2 and none at datatype 16, so it was checked as written, with no pin copy.
+
+| table | run | rules | markers | reason |
+|---|---|---|---|---|
+| antenna | yes | 31 | 0 | |
+| metal1 | yes | 6 | 0 | |
+| metaln | yes | 24 | 0 | |
+| metalnfiller | yes | 10 | 0 | |
+| via1 | yes | 3 | 0 | |
+| vian | yes | 9 | 0 | |
+| topvia1 | yes | 4 | 0 | |
+| topmetal1 | yes | 2 | 0 | |
+| topmetal1filler | yes | 2 | 0 | |
+| topvia2 | yes | 4 | 0 | |
+| topmetal2 | yes | 3 | 0 | |
+| topmetal2filler | yes | 2 | 0 | |
+| passiv | yes | 3 | 0 | |
+| sealring | yes | 12 | 0 | |
+| mim | yes | 2 | 0 | |
+| copperpillar | yes | 4 | 0 | |
+| pad | yes | 9 | 0 | |
+| solderbump | yes | 5 | 0 | |
+| metalslits | yes | 7 | 0 | |
+| lbe | yes | 6 | 0 | |
+| density | yes | 14 | 7 | |
+| psd | yes | 1 | 0 | |
+| cont | yes | 9 | 0 | |
+| contbar | yes | 2 | 0 | |
+| nwell | yes | 4 | 0 | |
+| pwellblock | yes | 4 | 0 | |
+| nbulay | yes | 5 | 0 | |
+| activ | yes | 2 | 0 | |
+| activfiller | yes | 5 | 0 | |
+| thickgateox | yes | 1 | 0 | |
+| gatpoly | yes | 6 | 0 | |
+| gatpolyfiller | yes | 3 | 0 | |
+| npnsubstratetie | yes | 3 | 0 | |
+| schottkydiode | yes | 4 | 0 | |
+| latchup | yes | 1 | 0 | |
+| forbidden | yes | 11 | 0 | |
+| offgrid | yes | 193 | 0 | |
+| angle | yes | 210 | 0 | |
+| pin | yes | 9 | 0 | |
+| sg13g2_maximal | yes | 272 | 0 | |
+
+## Rules with markers
+
+| rule | table | markers | first marker's text | pending row |
+|---|---|---|---|---|
+| AFil.g | density | 1 | Global Density Violation; chip_bbox_um : (0.000,0.000) - (150.000,150.000); chip_area_um2 : 22500.000; layer_area_um2 : 2662.399; ratio_percent : 11.833; limit_percent : 35.000 (min); gap_percent : 23.167 (below limit); area_gap_um2 : 5212.601 | plan:block_drc:AFil.g Activ density 11.8% against at least 35%; the platform's fill adds no Activ fill |
+| GFil.g | density | 1 | Global Density Violation; chip_bbox_um : (0.000,0.000) - (150.000,150.000); chip_area_um2 : 22500.000; layer_area_um2 : 2331.126; ratio_percent : 10.361; limit_percent : 15.000 (min); gap_percent : 4.639 (below limit); area_gap_um2 : 1043.874 | plan:block_drc:GFil.g GatPoly density 10.4% against at least 15%; the platform's fill adds no GatPoly fill |
+| M1.j | density | 1 | Global Density Violation; chip_bbox_um : (0.000,0.000) - (150.000,150.000); chip_area_um2 : 22500.000; layer_area_um2 : 2203.292; ratio_percent : 9.792; limit_percent : 35.000 (min); gap_percent : 25.208 (below limit); area_gap_um2 : 5671.708 | plan:block_drc:M1.j Metal1 density 9.8% against at least 35% after the platform's metal fill |
+| M2.j | density | 1 | Global Density Violation; chip_bbox_um : (0.000,0.000) - (150.000,150.000); chip_area_um2 : 22500.000; layer_area_um2 : 3085.025; ratio_percent : 13.711; limit_percent : 35.000 (min); gap_percent : 21.289 (below limit); area_gap_um2 : 4789.975 | plan:block_drc:M2.j Metal2 density 13.7% against at least 35% after the platform's metal fill |
+| M3.j | density | 1 | Global Density Violation; chip_bbox_um : (0.000,0.000) - (150.000,150.000); chip_area_um2 : 22500.000; layer_area_um2 : 3441.272; ratio_percent : 15.295; limit_percent : 35.000 (min); gap_percent : 19.705 (below limit); area_gap_um2 : 4433.728 | plan:block_drc:M3.j Metal3 density 15.3% against at least 35% after the platform's metal fill |
+| M4.j | density | 1 | Global Density Violation; chip_bbox_um : (0.000,0.000) - (150.000,150.000); chip_area_um2 : 22500.000; layer_area_um2 : 4475.238; ratio_percent : 19.890; limit_percent : 35.000 (min); gap_percent : 15.110 (below limit); area_gap_um2 : 3399.762 | plan:block_drc:M4.j Metal4 density 19.9% against at least 35% after the platform's metal fill |
+| M5.j | density | 1 | Global Density Violation; chip_bbox_um : (0.000,0.000) - (150.000,150.000); chip_area_um2 : 22500.000; layer_area_um2 : 5049.155; ratio_percent : 22.441; limit_percent : 35.000 (min); gap_percent : 12.559 (below limit); area_gap_um2 : 2825.845 | plan:block_drc:M5.j Metal5 density 22.4% against at least 35% after the platform's metal fill |
+
+## Result
+
+The check passes: every table ran, and every rule with markers has its pending row.
