@@ -68,4 +68,4 @@ Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Ca
      - A select pin is searched at both data levels only where they differ at the fastest slew point. The mux TG passes 0 and 1 through devices that switch at different DE voltages, so the levels can look equal at the fastest slew and differ widely at the slowest. The written setup or hold is then optimistic for the level that was not searched.
      - high
      - Both data levels of DE and SE are searched at every point of the constraint table, and the worse is written.
-     - The characteriser searches DE with the held value at 0 and at 1 at every point of each DE setup and hold table and writes the worse (``Flop.constraint_table`` in uptide/liberty/flop.py). SE gets the same search with the first scan cell, and stands as ``plan:characterisation:select_levels`` until then.
+     - The characteriser searches DE with the held value at 0 and at 1 at every point of each DE setup and hold table and writes the worse (``Flop.constraint_table`` in uptide/liberty/flop.py). Each level's value goes to build/lib/select_levels.csv. A run of the DE tables on uptide_dfe_1 (doc/characterisation.md) found the levels 18 to 150 ps apart at the fastest point and 113 to 387 ps apart at the slowest, and for DE falling the worse level changes between the two, so a level chosen at the fastest point would have been optimistic by up to 223 ps. SE gets the same search with the first scan cell, and stands as ``plan:characterisation:select_levels`` until then.

@@ -1,8 +1,11 @@
+import csv
 from pathlib import Path
 
 import pytest
 
 from uptide.liberty import search as searching
+from uptide.liberty.bench import CONSTRAINT
+from uptide.liberty.constraint import Constraints, worse
 from uptide.liberty.spice import Session, SimulationError, corners, parse
 from uptide.liberty.waves import RAMP, alter, pwl
 
@@ -194,3 +197,55 @@ def test_missing_table_fails():
     del data["D_hold_fall"]
     with pytest.raises(KeyError, match="D_hold_fall"):
         flop_cell("cell", 56.2464, data)
+
+
+# SELECT LEVELS
+
+class Levels(Constraints):
+    """Constraint searches on a synthetic cliff per held level, in place of ngspice."""
+
+    def __init__(self, limits):
+        self.limits = limits
+
+    def settled_delay(self, pin, kind, edge, held, data_slew, clock_slew):
+        return 0.3
+
+    def constraint_passes(self, pin, kind, edge, held, data_slew, clock_slew, settled):
+        return cliff(self.limits[held] + 0.1 * data_slew)
+
+
+def written_levels(limits, tmp_path):
+    from uptide.liberty.__main__ import write_levels
+    table, levels = Levels(limits).constraint_table("DE", "setup", "rise", (0, 1))
+    write_levels(tmp_path / "select_levels.csv", [dict(level, cell="cell", corner="typ") for level in levels])
+    with open(tmp_path / "select_levels.csv", newline="") as handle:
+        return table, list(csv.DictReader(handle))
+
+
+@pytest.mark.parametrize("limits, written", [({0: 0.3, 1: 0.2}, {"0"}), ({0: 0.2, 1: 0.3}, {"1"}),
+                                             ({0: 0.25, 1: 0.25}, {"0", "1"})])
+def test_select_levels_hold_each_level_and_mark_the_worse(limits, written, tmp_path):
+    table, rows = written_levels(limits, tmp_path)
+    assert len(rows) == 2 * len(CONSTRAINT) ** 2
+    for row_index, data_slew in enumerate(CONSTRAINT):
+        for column, clock_slew in enumerate(CONSTRAINT):
+            point = [row for row in rows
+                     if (float(row["data_slew_ns"]), float(row["clock_slew_ns"])) == (data_slew, clock_slew)]
+            assert [row["held"] for row in point] == ["0", "1"]
+            assert {row["held"] for row in point if row["written"] == "1"} == written
+            values = [float(row["value_ns"]) for row in point]
+            assert max(values) == pytest.approx(table[row_index][column], abs=1e-6)
+            assert max(values) >= max(limits.values()) + 0.1 * data_slew
+    assert rows[0]["cell"] == "cell" and rows[0]["corner"] == "typ"
+    assert (rows[0]["pin"], rows[0]["kind"], rows[0]["edge"]) == ("DE", "setup", "rise")
+
+
+def test_one_held_level_gives_no_select_rows():
+    table, levels = Levels({None: 0.2}).constraint_table("D", "setup", "rise", (None,))
+    assert levels == [] and None not in sum(table, [])
+
+
+@pytest.mark.parametrize("values", [[None, 0.2], [0.2, None], [0.2, float("nan")], []])
+def test_worse_of_a_missing_level_fails(values):
+    with pytest.raises(searching.SearchError, match="held levels gave"):
+        worse(values, "DE setup rise")

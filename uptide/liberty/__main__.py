@@ -15,6 +15,8 @@ from uptide.netlist import read_cdl
 CELL = "uptide_dfe_1"
 TABLES = ["clock_to_q", "pins"] + [f"{pin}_{kind}_{edge}" for pin in ("D", "DE") for kind in ("setup", "hold")
                                    for edge in ("rise", "fall")] + ["width_high", "width_low"]
+LEVEL_COLUMNS = ["cell", "corner", "pin", "kind", "edge", "data_slew_ns", "clock_slew_ns", "held", "value_ns",
+                 "written"]
 
 
 def area(lef):
@@ -30,6 +32,7 @@ def task(job):
     name, corner, folder = job
     cell = read_cdl(ROOT / "cells" / f"{CELL}.cdl")
     flop = Flop(cell, ROOT / "build" / "extracted" / f"{CELL}.spice", corner, folder)
+    levels = []
     try:
         if name == "clock_to_q":
             points = [[flop.clock_to_q(slew, load) for load in LOADS] for slew in SLEWS]
@@ -43,10 +46,22 @@ def task(job):
         else:
             pin, kind, edge = name.split("_")
             helds = (None,) if pin == "D" else (0, 1)
-            result = {name: flop.constraint_table(pin, kind, edge, helds)}
+            table, levels = flop.constraint_table(pin, kind, edge, helds)
+            result = {name: table}
     finally:
         flop.close()
-    return name, corner.name, result, flop.transients
+    return name, corner.name, result, flop.transients, levels
+
+
+def write_levels(path, levels):
+    """One row per held level per select-pin constraint point, in ns."""
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(LEVEL_COLUMNS)
+        for level in levels:
+            table.writerow([level["cell"], level["corner"], level["pin"], level["kind"], level["edge"],
+                            f"{level['data_slew']:g}", f"{level['clock_slew']:g}", level["held"],
+                            f"{level['value']:.6g}", int(level["written"])])
 
 
 def main(argv=None):
@@ -62,11 +77,13 @@ def main(argv=None):
     jobs = [(name, corner, runs / corner.name / name) for corner in chosen for name in TABLES]
     data = {corner.name: {} for corner in chosen}
     counts = {corner.name: 0 for corner in chosen}
+    levels = []
     started = time.time()
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
-        for name, corner_name, result, transients in pool.map(task, jobs):
+        for name, corner_name, result, transients, found in pool.map(task, jobs):
             data[corner_name].update(result)
             counts[corner_name] += transients
+            levels += [dict(level, cell=CELL, corner=corner_name) for level in found]
             print(f"{corner_name} {name}: {transients} transients", flush=True)
     cell_area = area(ROOT / "lef" / f"{CELL}.lef")
     Path(args.out).mkdir(parents=True, exist_ok=True)
@@ -81,6 +98,7 @@ def main(argv=None):
         table.writerow(["cell", "corner", "transients"])
         for corner in chosen:
             table.writerow([CELL, corner.name, counts[corner.name]])
+    write_levels(runs / "select_levels.csv", levels)
     print(f"characterisation took {time.time() - started:.0f} s of wall time")
     return 0
 

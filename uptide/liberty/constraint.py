@@ -1,3 +1,5 @@
+import math
+
 from uptide.liberty import search as searching
 from uptide.liberty.bench import (CONSTRAINT, CONSTRAINT_STEP, FIRST_RUNS, FIRST_WIDTH, NEXT_RUNS,
                                     NEXT_WIDTH, PUSH_OUT, RAIL, SETTLED, settle)
@@ -79,11 +81,13 @@ class Constraints:
         return delay
 
     def constraint_table(self, pin, kind, edge, helds):
-        """3 by 3 table (data slew by clock slew) of the least offset, the worse of the held levels."""
+        """3 by 3 table (data slew by clock slew) of the least offset, the worse of the held levels,
+        and each level's offset at every point searched at more than one."""
         table = [[None] * len(CONSTRAINT) for _ in CONSTRAINT]
+        levels = []
         for row, data_slew in enumerate(CONSTRAINT):
             for column, clock_slew in enumerate(CONSTRAINT):
-                worst = None
+                values = []
                 for held in helds:
                     settled = self.settled_delay(pin, kind, edge, held, data_slew, clock_slew)
                     cliff = settled is None
@@ -100,6 +104,17 @@ class Constraints:
                         result = searching.search(passes, guess, FIRST_WIDTH, FIRST_RUNS, cliff)
                         if cliff and result.passing - result.failing > searching.guard(result.passing):
                             raise searching.SearchError(f"{pin} {kind} {edge}: bracket too wide")
-                    worst = result.value if worst is None else max(worst, result.value)
-                table[row][column] = worst
-        return table
+                    values.append(result.value)
+                table[row][column] = worse(values, f"{pin} {kind} {edge} at {data_slew} and {clock_slew} ns")
+                if len(helds) > 1:
+                    levels += [{"pin": pin, "kind": kind, "edge": edge, "data_slew": data_slew,
+                                "clock_slew": clock_slew, "held": held, "value": value,
+                                "written": value == table[row][column]} for held, value in zip(helds, values)]
+        return table, levels
+
+
+def worse(values, point):
+    """The greatest offset of the held levels at one point."""
+    if not values or any(value is None or not math.isfinite(value) for value in values):
+        raise searching.SearchError(f"{point}: held levels gave {values}")
+    return max(values)

@@ -26,6 +26,43 @@ A constraint is the least offset at which CLK to Q stays within 5% of its settle
 - The passing end of the final bracket is written. At a cliff it gets a guard of max(5 ps, 5%), and the bracket must be narrower than the guard (design review R4).
 - DE is searched with D at the other value from the one held, for a held 0 and a held 1, at every point, and the worse is written (second review, S2).
 
+### Held levels of DE
+
+The characteriser also writes the value of each held level at every DE point to build/lib/select_levels.csv, beside runs.csv, so the gap between the levels can be read. Each row gives the cell, corner, pin, kind (setup or hold), edge of the pin (rise or fall), data slew and clock slew in ns, the held level, its value in ns and a written flag. The flag is 1 where the level's value went into the Liberty file, which is on both rows of a point where the levels are equal. A level without a value stops the run rather than leaving the other level to be written. The D tables are searched at one level and have no rows.
+
+We ran the four DE tables at both corners on uptide_dfe_1 alone, with the characteriser of the commit that adds select_levels.csv (before it was committed, on top of c1d257d). The run called the characteriser's own `task` and `write_levels`, with 2 workers:
+
+```
+.venv/bin/python -c "
+from concurrent.futures import ProcessPoolExecutor
+from uptide.liberty.__main__ import CELL, task, write_levels
+from uptide.liberty.spice import ROOT, corners
+runs = ROOT / 'build' / 'lib'
+jobs = [(f'DE_{kind}_{edge}', corner, runs / corner.name / f'DE_{kind}_{edge}')
+        for corner in corners() for kind in ('setup', 'hold') for edge in ('rise', 'fall')]
+levels = []
+with ProcessPoolExecutor(max_workers=2) as pool:
+    for name, corner_name, result, transients, found in pool.map(task, jobs):
+        levels += [dict(level, cell=CELL, corner=corner_name) for level in found]
+write_levels(runs / 'select_levels.csv', levels)
+"
+```
+
+It started 2300 transients in 37 min of wall time. The eight written tables are identical to the DE tables of the committed lib/ files. At the fastest point (both slews 0.0186 ns) and the slowest (both 2.5074 ns) the levels gave these values (ps):
+
+| corner | table | fastest, held 0 | fastest, held 1 | slowest, held 0 | slowest, held 1 |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | setup of DE rising | 161 | 253 | 71 | 331 |
+| typ_1p20V_25C | setup of DE falling | 155 | 173 | 337 | 224 |
+| typ_1p20V_25C | hold of DE rising | -122 | -186 | -54 | -298 |
+| typ_1p20V_25C | hold of DE falling | -2 | -77 | -309 | -143 |
+| slow_1p08V_125C | setup of DE rising | 269 | 419 | 176 | 562 |
+| slow_1p08V_125C | setup of DE falling | 259 | 283 | 482 | 337 |
+| slow_1p08V_125C | hold of DE rising | -202 | -310 | -150 | -501 |
+| slow_1p08V_125C | hold of DE falling | 10 | -136 | -427 | -204 |
+
+The levels differ by 18 to 150 ps at the fastest point and by 113 to 387 ps at the slowest. For setup and hold of DE falling the worse level changes between the two points, so a level chosen at the fastest point would have left the slowest point optimistic by 113 to 223 ps.
+
 ## Time step
 
 The largest time step is 5 ps in the delay table and 10 ps in the constraint and pulse runs, whose pass test compares delays 5% apart. At the fastest point (0.0186 ns, 0.001 pF), `Flop.clock_to_q` gave these figures (ps) at each step:
