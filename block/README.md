@@ -37,6 +37,22 @@ The flow maps flops with dff_map.v instead of Yosys's dfflibmap, which has no ta
 
 `python -m uptide.blockcells` reads the final netlist after every flow run. It fails when a cell of the library (the cell list of signoff/uptide.toml) is missing from the block, or when the RTL has more enable register bits than the final netlist has Uptide enable cells, which is the case of an enable built from a kit flop and a mux. It also compares the table below with the final netlist.
 
+## Results
+
+These figures come from the flow's own reports in the CI run of commit 711068e (`make block-flow` with 2 cores, typical Liberty, 5 ns clock).
+
+| figure | value |
+|---|---|
+| die, core | 150 by 150 um, 10,778 um2 |
+| cells, fill cells aside | 117 (2,413 fill cells) |
+| design area, utilisation | 2,108 um2, 20% |
+| uptide_dfe_1, kit flops (sg13g2_dfrbpq_1) | 16, 9 |
+| worst setup slack (report_worst_slack -max) | 2.29 ns |
+| shortest period (report_clock_min_period) | 2.71 ns |
+| CPU time of the flow | 361 s, 3.0 min on 2 cores against the budget of 10 min |
+
+The routed check of `signoff run` passed on this block (uptide_dfe_1 as now drawn, LVS of 1,264 devices, the kit's KLayout DRC without violation). block/drc_report.md gives the kit's whole deck, in which only the global density rules have markers.
+
 ## Cells in the final netlist
 
 An inferred cell comes from the flop mapping, an instantiated one is named in the RTL, and a replaced one was put in by the flow after synthesis (scan replacement, which comes with the first scan cell).

@@ -26,6 +26,10 @@ A constraint is the least offset at which CLK to Q stays within 5% of its settle
 - The passing end of the final bracket is written. At a cliff it gets a guard of max(5 ps, 5%), and the bracket must be narrower than the guard (design review R4).
 - DE is searched with D at the other value from the one held, for a held 0 and a held 1, at every point, and the worse is written (second review, S2).
 
+### Pulse width of RESET_B and SET_B
+
+No cell with RESET_B or SET_B is drawn yet. When one is, the width of its asynchronous pin is searched with DE low in three cases, and the largest width is written: released at the recovery point before a clock edge, and released with no clock edge near while CLK is low and while CLK is high. Q must stay asserted in each case. A pulse that ends before the small slave keeper has turned can be undone by the master when no edge follows, which a search released at the recovery point does not see (second review, S1). The rule stands on signoff/pending as `plan:characterisation:async_pulse_width`, and the short-pulse bench with the same cases as `plan:bench:short_async_pulse`.
+
 ### Held levels of DE
 
 The characteriser also writes the value of each held level at every DE point to build/lib/select_levels.csv, beside runs.csv, so the gap between the levels can be read. Each row gives the cell, corner, pin, kind (setup or hold), edge of the pin (rise or fall), data slew and clock slew in ns, the held level, its value in ns and a written flag. The flag is 1 where the level's value went into the Liberty file, which is on both rows of a point where the levels are equal. A level without a value stops the run rather than leaving the other level to be written. The D tables are searched at one level and have no rows.
@@ -89,7 +93,7 @@ The characteriser counts the transients it starts and writes them per cell and c
 | typ_1p20V_25C | 1881 |
 | slow_1p08V_125C | 1893 |
 
-It took 537 s of wall time and 57 min of user CPU on 8 workers. In .ci/run on a fresh clone the same stage took 3792 s of CPU, 31.6 min on 2 cores, over the budget. Most of the count is in the constraint tables, where the 4-run search from the neighbouring point rarely brackets the limit and falls back to a first-point search of 12 runs, and DE doubles every search for its two held levels. That search is the next lever, and the overrun stands on signoff/pending.
+It took 537 s of wall time and 57 min of user CPU on 8 workers. In .ci/run on a fresh clone the same stage took 3792 s of CPU, 31.6 min on 2 cores, over the budget. At commit 711068e, with the register block's flow running beside it, it took 7159 s for the same 3774 transients, about 1.9 s each on 8 workers, where the width table alone on one worker took 51 s of CPU for 44 transients (1.2 s each) on the same machine. Most of the count is in the constraint tables, where the 4-run search from the neighbouring point rarely brackets the limit and falls back to a first-point search of 12 runs, and DE doubles every search for its two held levels. That search is the next lever, and the overrun stands on signoff/pending.
 
 ## Results
 
