@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the library was read against the requirements and the locked limits. Each finding below is a case in which the plan, as first written, gave a cell or a run that fails. We keep every finding here with its fix and the test or run that covers it. Where that test or run is not built yet, the row of signoff/pending that stands for it is named instead, and the finding stays open until the row is gone.
+The plan of the library was read against the requirements and the locked limits in more than one review. Each finding below is a case in which the plan, as it then stood, gave a cell or a run that fails. We keep every finding here with its fix and the test or run that covers it. Where that test or run is not built yet, the row of signoff/pending that stands for it is named instead, and the finding stays open until the row is gone.
 
-Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Cases from a second review of the plan*, which found them by reading the plan. S2 is part of the characteriser. S1 concerns cells with set or reset, none of which is drawn yet, so it has not been simulated here.
+Findings R1 to R9 come from *Design review of the plan*, and R10 to R14 from its section "Review of the second plan change", which read the plan's Circuit, Sizing, Characterisation and Budgets sections as they were changed after the first cell was built and measured. S1 and S2 come from *Cases from a second review of the plan*, which found them by reading the plan. S2 is part of the characteriser. S1 and R10 concern cells with set or reset, none of which is drawn yet, so neither has been simulated on a cell of the library.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,8 @@ Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Ca
    * - R2
      - Characterisation alone did not fit the CI time on a 2-core machine, before the block flow, the faults and the sign-off's own simulations were counted. The default ngspice step also put the fastest slew point outside the tolerance of the arcs check.
      - high
-     - Every table runs in one single-threaded ngspice process that loads the models once, and rise and fall come from one run. A constraint search starts from the neighbouring grid point and stops after 4 runs. The step is set for accuracy first. The budget counts the block flow, the faults and the sign-off, and the block runs beside characterisation. The saving on select pins is replaced by the rule of S2.
-     - .ci/run prints the user, system and wall time of each stage and the estimate for a 2-core machine. ``python -m uptide.liberty`` drives each table through the pipe of one ngspice process, writes its transient count per cell and corner to build/lib/runs.csv, and tests/test_liberty.py holds the count to the transients that the session log shows started. doc/characterisation.md gives the step and the counts.
+     - Every table runs in one single-threaded ngspice process that loads the models once, and rise and fall come from one run. A constraint search starts from the neighbouring grid point and stops after 4 runs. The step is set for accuracy first. The budget counts the block flow, the faults and the sign-off, and the block runs beside characterisation. The saving on select pins is replaced by the rule of S2, the search by that of R11, and the budget by those of R12 and R13.
+     - .ci/run prints the user, system and wall time of each stage and the estimate for a 2-core machine. ``python -m uptide.liberty`` drives each table through the pipe of one ngspice process, writes its transient count per cell and corner to build/lib/runs.csv, and tests/test_liberty.py holds the count to the transients that the session log shows started. *Characterisation* gives the step in its section "Time step" and the counts in "Run count".
    * - R3
      - The platform's Metal2 tracks take seven phases under the cell's site grid. A narrow pin on one column had an on-track via in only one placement of seven, and an internal Metal2 strap beside the pin column covered a real track.
      - medium
@@ -53,12 +53,37 @@ Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Ca
      - With D on the diffusion of a mux TG, the capacitance of D depended strongly on DE. Liberty holds one value per pin.
      - medium
      - D and SI drive an input inverter, so every signal pin reaches gates only.
-     - The input inverter on D in cells/uptide_dfe_1.cdl. The bench input_cap_uptide_dfe_1 measures D with DE high and low, and its spec row holds the ratio at 1.10 at most. doc/input_capacitance.md compares the figure with a hand calculation from the kit's model card and the extracted wiring. The arcs check compares each pin's Liberty capacitance with ngspice.
+     - The input inverter on D in cells/uptide_dfe_1.cdl. The bench input_cap_uptide_dfe_1 measures D with DE high and low, and its spec row holds the ratio at 1.10 at most. *Input capacitance: uptide_dfe_1* compares the figure with a hand calculation from the kit's model card and the extracted wiring. The arcs check compares each pin's Liberty capacitance with ngspice.
    * - R9
      - A Via1 landing widens the Metal1 of a trunk, and the gap to a trunk on the next track then fell under M1.b. With kit-sized clock and output stages the channel held fewer tracks than planned, and a wide series device did not fit in one finger.
      - medium
      - The pitch of a track that carries a via is derived from V1.a, V1.c and M1.b. Channel capacity is counted per column from the sized devices. Wide clock and output stages go to the cell ends, and wide devices are folded into fingers.
      - Router unit tests: vias on adjacent tracks, and a channel just past a column's capacity, which must fail with the net named. In uptide_dfe_1 the wide clock and first output devices keep the narrow rows' single contact row, so the 6 tracks stay free across the latches, and the drc check of ``signoff run`` passes on it.
+   * - R10
+     - In an enable cell with set whose single output stage drives Q from s, a held SET_B forces only s_n, and the slave keeper holds s. At a rising CLK edge with DE high and D low, the slave gate passes the master's unset value onto s before the master's small feedback NAND has taken the set, and Q glitches low. In the review's ngspice runs on a schematic-level enable flop with set, built with the kit's devices, Q fell to 0.11 V with the stages sized for speed. Reset enable cells are not affected, because s is forced in both clock phases there.
+     - high
+     - In set cells with a mux the single Q stage is a NAND2 of s and SET_B, sized to favour s, or Q is taken from b1. The forcing table gains rows for a clock edge while the pin is held asserted.
+     - Not built yet, since it waits for the set and reset cells. It stands as ``plan:bench:running_clock``, a bench for every set or reset cell that holds the pin asserted with the clock running, at both corners and at the fastest and slowest clock slew, in which Q must stay within 10% of its rail.
+   * - R11
+     - At the slowest slews the push-out of CLK to Q stays flat or wanders below its 5% threshold until shortly before Q stops switching. In the review's ngspice runs, a secant on setup of D at the slowest clock slew stepped far past the limit on both sides and plain regula falsi took 9 to 15 runs, and at the slowest data slew a secant from two flat points landed hundreds of picoseconds away. A straight line through the neighbouring grid points also misses the slowest row and column of the kit's dfrbpq_1 Liberty tables by up to 483 ps, and five of the nine points lie there.
+     - medium
+     - The search first brackets the limit, with its first run placed by a slew model and the bracket widened in doubling steps, and a run in which Q does not switch is a failing end. Inside the bracket it takes Illinois regula falsi on the push-out less its threshold, and bisection at cliffs. Each search has a run cap and stops there with the table and point named.
+     - The search in uptide/liberty/search.py, with its first run and step taken from the slew model in uptide/liberty/constraint.py, doubling steps, Illinois regula falsi, bisection with the guard of R4 at cliffs, and a run cap. Its unit tests in tests/test_liberty.py are ``test_search_converges_within_its_cap_and_1_ps``, ``test_case_a_dips_below_the_threshold_and_is_found_within_the_cap``, ``test_case_b_flat_then_near_cliff_is_found_within_the_cap``, ``test_search_one_run_past_its_cap_fails``, ``test_cliff_keeps_the_guard`` and ``test_cliff_bracket_wider_than_the_guard_fails``.
+   * - R12
+     - The plan gave every cell the same budget of 450 transients a corner. By the review's count from its table list, uptide_dfre_1 has 108 fixed runs and 141 searches at one corner, which is 531 transients at 3 runs a search and 672 at 4, and a scan cell needs about 860 at 3.
+     - medium
+     - The budget is stated as runs per search, 3 on average, and the transients of each cell are counted from its table list. uptide_dfe_1 has 59 fixed runs and 114 searches, about 400 transients.
+     - build/lib/runs.csv gives the transients, searches, runs per search and CPU of each cell and corner, and is read against the count from the table list in *Characterisation*, section "Run count". While the runs per search are above 3, the figure stands as ``plan:budget:characterisation``.
+   * - R13
+     - The CPU budget did not follow from the measured cost of a transient. At that cost the plan's 450 transients take nearly twice the CPU it stated, and by the review's count the first release at both corners needs 11,700 to 14,200 s of CPU with the block flow, the sign-off and the faults, against 7,200 s.
+     - high
+     - A transient must cost 0.4 s of CPU on average, through short settling gaps and fast edges where a run only sets up a state, and the budget table is counted from that rate and the counts of R12. It comes to about 7,000 s, which leaves the 2-core case little margin, so the next release needs 8 cores or fewer runs.
+     - .ci/run prints the CPU of each stage and the estimate for a 2-core machine, and after the characterisation stage it prints build/lib/runs.csv, which gives the CPU of each cell and corner. The overrun stands as ``plan:budget:characterisation`` and ``plan:budget:ci``.
+   * - R14
+     - The kit reference check of the sign-off takes its median over delays and slews only. At case A of R11, a setup limit written where the value is lost instead of at 5% push-out leaves the median unchanged, and the arcs check accepts either value at that point.
+     - low
+     - When the kit cell is characterised for the datasheets, goal rows bound the constraint median error (kit_median_error_CORNER_constraints_pct) at both corners.
+     - Not built yet, since it waits for the datasheets and the kit configuration. It stands as ``plan:view:doc/datasheets`` and ``plan:check:kit_constraint_goals``.
    * - S1
      - In a reset cell with CLK low and DE low, a short RESET_B pulse can end before the small slave feedback NAND has settled, so the slave and b1 return to the old value. A clock edge at the recovery time still copies the reset from the master, so search and bench pass, but with a later edge the master has reloaded the old value and the reset is lost at a legal width. Pulses while CLK is high are not measured at all, and there uptide_dfr_4 must flip its master through a small feedback NAND.
      - high
@@ -68,4 +93,4 @@ Findings R1 to R9 come from *Design review of the plan*. S1 and S2 come from *Ca
      - A select pin is searched at both data levels only where they differ at the fastest slew point. The mux TG passes 0 and 1 through devices that switch at different DE voltages, so the levels can look equal at the fastest slew and differ widely at the slowest. The written setup or hold is then optimistic for the level that was not searched.
      - high
      - Both data levels of DE and SE are searched at every point of the constraint table, and the worse is written.
-     - The characteriser searches DE with the held value at 0 and at 1 at every point of each DE setup and hold table and writes the worse (``Flop.constraint_table`` in uptide/liberty/flop.py). Each level's value goes to build/lib/select_levels.csv. A run of the DE tables on uptide_dfe_1 (doc/characterisation.md) found the levels 18 to 150 ps apart at the fastest point and 113 to 387 ps apart at the slowest, and for DE falling the worse level changes between the two, so a level chosen at the fastest point would have been optimistic by up to 223 ps. SE gets the same search with the first scan cell, and stands as ``plan:characterisation:select_levels`` until then.
+     - The characteriser searches DE with the held value at 0 and at 1 at every point of each DE setup and hold table and writes the worse (``Constraints.constraint_table`` in uptide/liberty/constraint.py). Each level's value goes to build/lib/select_levels.csv. A run of the DE tables on uptide_dfe_1 (*Characterisation*, section "Held levels of DE") found the levels 18 to 150 ps apart at the fastest point and 113 to 387 ps apart at the slowest, and for DE falling the worse level changes between the two, so a level chosen at the fastest point would have been optimistic by up to 223 ps. SE gets the same search with the first scan cell, and stands as ``plan:characterisation:select_levels`` until then.

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from uptide import kitcheck
+from uptide.cells import table
 from uptide.kit import KitError, stdcell_libs
 from uptide.kitcheck import (LibertyError, Function, compare, main, planned_flop,
                              read_kit, same_function, same_table)
@@ -44,7 +44,7 @@ def test_kit_signatures(kit):
 
 def test_kit_has_no_uptide_cell(kit):
     rows = compare(kit.flops)
-    assert [r.flop.name for r in rows] == [p.name for p in kitcheck.PLANNED]
+    assert [r.flop.name for r in rows] == [cell.name for cell in table.rows()]
     assert len(rows) == 13
     assert all(r.same_drive == [] for r in rows)
     dfr_4 = row(rows, "uptide_dfr_4")
@@ -57,8 +57,8 @@ def test_kit_run_passes_and_writes_table(tmp_path, capsys):
     text = doc.read_text()
     first = text.splitlines()[0]
     assert "python -m uptide.kitcheck" in first and "Do not edit" in first
-    for planned in kitcheck.PLANNED:
-        assert f"| {planned.name} |" in text
+    for cell in table.rows():
+        assert f"| {cell.name} |" in text
     assert "| sg13g2_sdfbbp_1 | 1 |" in text
     assert "- uptide_sdfs_1 is sg13g2_sdfbbp_1 with RESET_B high." in text
     assert "in kit as" not in text
@@ -194,5 +194,5 @@ def test_garbled_function_fails(text):
 
 
 def test_planned_cells_have_their_drive():
-    drives = {p.name: planned_flop(p).drive for p in kitcheck.PLANNED}
+    drives = {cell.name: planned_flop(cell).drive for cell in table.rows()}
     assert drives["uptide_dfr_4"] == 4 and drives["uptide_dfe_2"] == 2 and drives["uptide_sdfs_1"] == 1

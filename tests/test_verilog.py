@@ -162,6 +162,16 @@ def test_cell_without_function_fails(tmp_path):
     assert main(["nocell", "--lib", str(CASES / "dfe.lib"), "--out", str(tmp_path)]) == 2
 
 
+@pytest.mark.parametrize("cell, pins", [("uptide_dfre_1", "pin RESET_B"),
+                                        ("uptide_sdfe_1", "pins SE, SI")])
+def test_cell_whose_benches_are_not_built_fails(cell, pins, tmp_path):
+    with pytest.raises(ModelError, match=f"no Verilog model for {cell}: the benches of its "
+                                         f"{pins} are not built yet"):
+        build([cell], CASES / "dfe.lib")
+    assert main([cell, "--lib", str(CASES / "dfe.lib"), "--out", str(tmp_path)]) == 2
+    assert list(tmp_path.iterdir()) == []
+
+
 # COMMAND
 
 def test_command_writes_and_checks(tmp_path, capsys):

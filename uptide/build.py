@@ -7,6 +7,7 @@ import gdstk
 
 from uptide import cells as recipes
 from uptide import template
+from uptide.cells import table as celltable
 from uptide.devices import (METAL1, METAL1_PIN, METAL1_TEXT, METAL2, VIA1, Plane, Primitives, Rect,
                             draw_rows, row_frame)
 from uptide.netlist import SUPPLIES, read_cdl
@@ -47,6 +48,7 @@ class CellLayout:
 def build(name, cdl_dir=ROOT / "cells", rules=None, recipe=None):
     rules = rules or kit_rules()
     recipe = recipe or recipes.recipe(name)
+    celltable.check(celltable.row(name), cdl_dir)
     cell = read_cdl(Path(cdl_dir) / f"{name}.cdl")
     if cell.name != name:
         raise ValueError(f"{cdl_dir}/{name}.cdl holds {cell.name}")

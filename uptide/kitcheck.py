@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from uptide.cells import table as celltable
 from uptide.kit import KIT, KitError, stdcell_libs
 
 DOC = Path(__file__).resolve().parent.parent / "doc" / "kit_coverage.md"
@@ -16,42 +17,6 @@ BOTH_VALUES = ("L", "H", "N", "T", "X")
 
 class LibertyError(Exception):
     pass
-
-
-# PLANNED CELLS
-
-@dataclass(frozen=True)
-class Planned:
-    name: str
-    release: str
-    next_state: str
-    clear: str = None
-    preset: str = None
-    both: str = None  # clear_preset_var1, the value of Q with both asserted
-    scan: bool = False
-
-
-PLANNED = (
-    Planned("uptide_dfe_1", "first, central", "DE ? D : IQ"),
-    Planned("uptide_dfre_1", "first, central", "DE ? D : IQ", clear="!RESET_B"),
-    Planned("uptide_dfs_1", "first, central", "D", preset="!SET_B"),
-    Planned("uptide_sdfre_1", "first, central", "SE ? SI : (DE ? D : IQ)",
-            clear="!RESET_B", scan=True),
-    Planned("uptide_dfe_2", "first", "DE ? D : IQ"),
-    Planned("uptide_dfre_2", "first", "DE ? D : IQ", clear="!RESET_B"),
-    Planned("uptide_dfse_1", "first", "DE ? D : IQ", preset="!SET_B"),
-    Planned("uptide_sdfe_1", "first", "SE ? SI : (DE ? D : IQ)", scan=True),
-    Planned("uptide_dfr_4", "first", "D", clear="!RESET_B"),
-    Planned("uptide_dfrs_1", "next", "D", clear="!RESET_B", preset="!SET_B", both="L"),
-    Planned("uptide_sdfs_1", "next", "SE ? SI : D", preset="!SET_B", scan=True),
-    Planned("uptide_dfe_4", "next", "DE ? D : IQ"),
-    Planned("uptide_dfre_4", "next", "DE ? D : IQ", clear="!RESET_B"),
-)
-
-
-def drive_of(name):
-    found = re.search(r"_(\d+)$", name)
-    return int(found.group(1)) if found else None
 
 
 # LIBERTY READER
@@ -350,6 +315,11 @@ def same_table(first, second, names=None):
 
 # FLOP SIGNATURES
 
+def drive_of(name):
+    found = re.search(r"_(\d+)$", name)
+    return int(found.group(1)) if found else None
+
+
 @dataclass(eq=False)
 class Flop:
     name: str
@@ -426,19 +396,28 @@ def polarity(function, state, high, low):
     return f"when {function.text}"
 
 
-def planned_flop(planned):
-    where = f"kitcheck table, {planned.name}"
+def planned_flop(cell):
+    where = f"cell table, {cell.name}"
+
+    def level(pin):
+        if pin is None:
+            return None
+        return Function(pin.pin if pin.sense == "high" else f"!{pin.pin}", where)
+
+    enable, scan_in = cell.scan or (None, None)
     return Flop(
-        name=planned.name,
+        name=cell.name,
         where=where,
-        clocked_on=Function("CLK", where),
-        next_state=Function(planned.next_state, where),
-        clear=Function(planned.clear, where) if planned.clear else None,
-        preset=Function(planned.preset, where) if planned.preset else None,
-        both=planned.both,
-        both_inverted={"L": "H", "H": "L"}.get(planned.both, planned.both),
-        scan_in="SI" if planned.scan else None,
-        scan_enable="SE" if planned.scan else None,
+        clocked_on=Function(cell.clock, where),
+        next_state=Function(cell.next_state, where),
+        clear=level(cell.clear),
+        preset=level(cell.preset),
+        both=cell.both,
+        both_inverted={"L": "H", "H": "L"}.get(cell.both, cell.both),
+        state=(celltable.STATE, f"{celltable.STATE}N"),
+        scan_in=scan_in,
+        scan_enable=enable,
+        outputs=(cell.output,),
     )
 
 
@@ -651,7 +630,7 @@ def kit_ties_covering(ours, kit):
 @dataclass
 class Row:
     flop: Flop
-    planned: Planned
+    cell: celltable.Cell
     same_drive: list
     other_drive: list
     related: list
@@ -666,8 +645,8 @@ class Row:
 
 def compare(kit_flops):
     rows = []
-    for planned in PLANNED:
-        ours = planned_flop(planned)
+    for cell in celltable.rows():
+        ours = planned_flop(cell)
         exact = same_function(ours, kit_flops)
         same_drive = [k for k in exact if k.drive in (ours.drive, None)]
         other_drive = [k for k in exact if k not in same_drive]
@@ -680,7 +659,7 @@ def compare(kit_flops):
                              key=lambda r: (len(r.our_ties), r.kit.name))
         covering = [r for k in kit_flops if k.drive == ours.drive and k not in exact
                     for r in [kit_ties_covering(ours, k)] if r]
-        rows.append(Row(ours, planned, same_drive, other_drive, related, covering))
+        rows.append(Row(ours, cell, same_drive, other_drive, related, covering))
     return rows
 
 
@@ -791,8 +770,8 @@ def render(kit, rows):
     lines += table(
         ["cell", "next state", "asynchronous", "drive", "release",
          "same function, other drive", "related kit cells", "verdict"],
-        [[row.flop.name, f"`{row.planned.next_state}`", row.flop.asynchronous(),
-          str(row.flop.drive), row.planned.release,
+        [[row.flop.name, f"`{row.cell.next_state}`", row.flop.asynchronous(),
+          str(row.flop.drive), row.cell.release,
           ", ".join(k.name for k in row.other_drive) or "none",
           "<br>".join(describe_related(row.related)) or "none", row.verdict]
          for row in rows])
@@ -848,7 +827,7 @@ def main(argv=None):
             raise KitError(f"no sg13g2_stdcell Liberty files in kit '{args.kit}'")
         kit = read_kit(paths)
         rows = compare(kit.flops)
-    except (KitError, LibertyError) as error:
+    except (KitError, LibertyError, celltable.CellTableError) as error:
         print(f"kitcheck: {error}", file=sys.stderr)
         return 2
 

@@ -1,10 +1,12 @@
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from uptide.cells import CELLS
+from uptide.cells import table as celltable
 from uptide.kitcheck import LibertyError, parse_liberty
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,25 +46,28 @@ class Model:
     body: str
 
 
-MODELS = {
-    "uptide_dfe_1": Model(
-        title="Positive-edge D flip-flop with data enable.",
-        ports=("CLK", "D", "DE", "Q"),
-        clock="CLK",
-        output="Q",
-        data=("D", "DE"),
-        body="""\
-	input CLK, D, DE;
-	output Q;
-	reg Q;
+def model(name):
+    try:
+        cell = celltable.check(celltable.row(name))
+    except celltable.CellTableError as error:
+        raise ModelError(str(error)) from None
+    waiting = {pin.pin for pin in cell.asynchronous} | set(cell.scan)
+    if waiting:
+        pins = [pin for pin in cell.inputs if pin in waiting]
+        raise ModelError(f"no Verilog model for {name}: the benches of its "
+                         f"{'pins' if len(pins) > 1 else 'pin'} {', '.join(pins)} are not built yet")
+    state = re.sub(rf"\b{celltable.STATE}\b", cell.output, cell.next_state)
+    body = f"""\
+	input {', '.join(cell.inputs)};
+	output {cell.output};
+	reg {cell.output};
 
-	initial Q = 1'b0;
+	initial {cell.output} = 1'b0;
 
-	always @(posedge CLK)
-		Q <= DE ? D : Q;
-""",
-    ),
-}
+	always @(posedge {cell.clock})
+		{cell.output} <= {state};
+"""
+    return Model(cell.title, cell.signals, cell.clock, cell.output, cell.data, body)
 
 
 # LIBERTY TABLES
@@ -317,12 +322,10 @@ def shown(path):
 
 
 def build(cells, liberty):
-    missing = [cell for cell in cells if cell not in MODELS]
-    if missing:
-        raise ModelError(f"no Verilog function for {', '.join(missing)}")
+    models = {cell: model(cell) for cell in cells}
     library = parse_liberty(liberty)
     check_units(library)
-    return {cell: render(cell, MODELS[cell], read_timing(library, cell, MODELS[cell]),
+    return {cell: render(cell, models[cell], read_timing(library, cell, models[cell]),
                          shown(liberty))
             for cell in cells}
 

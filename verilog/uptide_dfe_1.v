@@ -14,19 +14,19 @@ module uptide_dfe_1 (CLK, D, DE, Q);
 
 	specify
 		// CLK slew 0.0966 ns, Q load 0.0234 pF
-		(posedge CLK => (Q : D)) = (0.437057, 0.406414);
+		(posedge CLK => (Q : D)) = (0.437053, 0.40614);
 
 		// data and CLK slew 0.51636 ns
-		$setuphold(posedge CLK, posedge D, 0.164844, -0.0931641);
-		$setuphold(posedge CLK, negedge D, 0.30625, -0.251563);
-		$setuphold(posedge CLK, posedge DE, 0.285352, -0.112562);
-		$setuphold(posedge CLK, negedge DE, 0.214432, -0.103125);
+		$setuphold(posedge CLK, posedge D, 0.164336, -0.0938982);
+		$setuphold(posedge CLK, negedge D, 0.306633, -0.251517);
+		$setuphold(posedge CLK, posedge DE, 0.285092, -0.108524);
+		$setuphold(posedge CLK, negedge DE, 0.2141, -0.102823);
 
 		// CLK slew 0.51636 ns
 		// Hidden from Yosys, because Yosys 0.69 rejects $width under read_verilog -specify
 `ifndef YOSYS
-		$width(posedge CLK, 0.923215);
-		$width(negedge CLK, 0.923215);
+		$width(posedge CLK, 0.946239);
+		$width(negedge CLK, 0.946239);
 `endif
 	endspecify
 endmodule

@@ -1,6 +1,8 @@
 import importlib
 
-CELLS = ["uptide_dfe_1"]
+from uptide.cells import table
+
+CELLS = table.drawn()
 
 
 def recipe(name):

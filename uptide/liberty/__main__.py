@@ -2,21 +2,40 @@ import argparse
 import csv
 import os
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from uptide.cells import table as cells
 from uptide.liberty import writer
-from uptide.liberty.flop import LOADS, SLEWS, Flop
-from uptide.liberty.spice import ROOT, corners
+from uptide.liberty.flop import CONSTRAINT, LOADS, SLEWS, Flop
+from uptide.liberty.search import SearchError
+from uptide.liberty.spice import ROOT, SimulationError, corners
 from uptide.netlist import read_cdl
 
-CELL = "uptide_dfe_1"
-TABLES = ["clock_to_q", "pins"] + [f"{pin}_{kind}_{edge}" for pin in ("D", "DE") for kind in ("setup", "hold")
-                                   for edge in ("rise", "fall")] + ["width_high", "width_low"]
+BENCHED = {"CLK", "D", "DE", "Q"}  # pins whose benches exist
 LEVEL_COLUMNS = ["cell", "corner", "pin", "kind", "edge", "data_slew_ns", "clock_slew_ns", "held", "value_ns",
                  "written"]
+RUN_COLUMNS = ["cell", "corner", "transients", "searches", "search_transients", "runs_per_search", "cpu_s",
+               "cpu_per_transient_s"]
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+def tables(row):
+    """The tables a cell gets, from its row of the cell table."""
+    missing = [pin for pin in row.signals if pin not in BENCHED]
+    if missing:
+        raise CharacterisationError(f"{row.name}: no bench for {', '.join(missing)} yet")
+    names = [f"clock_to_q_{index}" for index in range(len(SLEWS))] + ["pins"]
+    for pin in row.inputs:
+        if pin != row.clock:
+            names += [f"{pin}_{kind}_{edge}" for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    return names + ["width_high", "width_low"]
 
 
 def area(lef):
@@ -27,30 +46,80 @@ def area(lef):
     return float(found.group(1)) * float(found.group(2))
 
 
+def cpu():
+    """CPU seconds of this process and of the ngspice processes it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def bench_for(name, corner, folder, settled=None):
+    row = cells.row(name)
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+    if not netlist.is_file():
+        raise SimulationError(f"{netlist}: not found (run make extract)")
+    found = Flop(row, read_cdl(ROOT / "cells" / f"{name}.cdl"), netlist, corner, folder)
+    found.settled = settled or {}
+    return found
+
+
+def settle_task(job):
+    """The settled CLK to Q of one cell at one corner, for every constraint clock slew and Q edge."""
+    name, corner, folder = job
+    started = cpu()
+    bench = bench_for(name, corner, folder)
+    try:
+        settled = {(slew, edge): bench.settled_delay(slew, edge) for slew in CONSTRAINT for edge in ("rise", "fall")}
+    finally:
+        bench.close()
+    return name, corner.name, settled, bench.transients, cpu() - started
+
+
 def task(job):
     """One table in one ngspice process, in its own folder."""
-    name, corner, folder = job
-    cell = read_cdl(ROOT / "cells" / f"{CELL}.cdl")
-    flop = Flop(cell, ROOT / "build" / "extracted" / f"{CELL}.spice", corner, folder)
-    levels = []
+    name, table, corner, folder, settled = job
+    started = cpu()
+    bench = bench_for(name, corner, folder, settled)
+    levels, searches = [], []
     try:
-        if name == "clock_to_q":
-            points = [[flop.clock_to_q(slew, load) for load in LOADS] for slew in SLEWS]
-            result = {key: [[point[key] for point in row] for row in points]
-                      for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                  "rise_power", "fall_power")}
-        elif name == "pins":
-            result = {"pins": flop.pins(), "leakage": flop.leakage()}
-        elif name.startswith("width"):
-            result = {name: flop.pulse_table(1 if name == "width_high" else 0)}
+        if table.startswith("clock_to_q_"):
+            slew = SLEWS[int(table.rsplit("_", 1)[1])]
+            result = {table: [bench.clock_to_q(slew, load) for load in LOADS]}
+        elif table == "pins":
+            result = {"pins": bench.pins(), "leakage": bench.leakage()}
+        elif table.startswith("width"):
+            widths, searches = bench.pulse_table(1 if table == "width_high" else 0)
+            result = {table: widths}
         else:
-            pin, kind, edge = name.split("_")
-            helds = (None,) if pin == "D" else (0, 1)
-            table, levels = flop.constraint_table(pin, kind, edge, helds)
-            result = {name: table}
+            pin, kind, edge = table.split("_")
+            helds = (0, 1) if pin in bench.selects else (None,)
+            values, levels, searches = bench.constraint_table(pin, kind, edge, helds)
+            result = {table: values}
     finally:
-        flop.close()
-    return name, corner.name, result, flop.transients, levels
+        bench.close()
+    write_trace(Path(folder) / "searches.csv", searches)
+    counts = [search.transients for search in searches]
+    return name, table, corner.name, result, bench.transients, levels, counts, cpu() - started
+
+
+def write_trace(path, searches):
+    """Every run of every search of one table, in order."""
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["search", "where", "run", "offset_ns", "passed", "excess_ns", "value_ns", "transients"])
+        for number, search in enumerate(searches):
+            for index, run in enumerate(search.trace):
+                excess = "" if run.excess is None else f"{run.excess:.6g}"
+                table.writerow([number, search.where, index, f"{run.offset:.6g}", int(run.passed), excess,
+                                f"{search.value:.6g}", search.transients])
+
+
+def gather(data):
+    """The 7 rows of CLK to Q points become one table per figure."""
+    rows = [data.pop(f"clock_to_q_{index}") for index in range(len(SLEWS))]
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+        data[key] = [[point[key] for point in row] for row in rows]
+    return data
 
 
 def write_levels(path, levels):
@@ -64,8 +133,22 @@ def write_levels(path, levels):
                             f"{level['value']:.6g}", int(level["written"])])
 
 
+def write_runs(path, counts):
+    """Transients, searches and CPU of each cell and corner."""
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(RUN_COLUMNS)
+        for (name, corner), count in counts.items():
+            searches = len(count["searches"])
+            in_searches = sum(count["searches"])
+            table.writerow([name, corner, count["transients"], searches, in_searches,
+                            f"{in_searches / searches:.2f}" if searches else "",
+                            f"{count['cpu']:.1f}", f"{count['cpu'] / count['transients']:.3f}"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uptide.liberty", description="Characterise the cells")
+    parser.add_argument("--cell", action="append", help="cell of the cell table (default: every drawn cell)")
     parser.add_argument("--corner", action="append", help="corner name (default: every corner of the limits)")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--out", default=str(ROOT / "lib"))
@@ -73,31 +156,54 @@ def main(argv=None):
     chosen = [corner for corner in corners() if not args.corner or corner.name in args.corner]
     if args.corner and len(chosen) != len(args.corner):
         parser.error(f"unknown corner among {args.corner}")
+    try:
+        rows = [cells.row(name) for name in args.cell] if args.cell else \
+            [cells.row(name) for name in cells.drawn()]
+        for row in rows:
+            cells.check(row)
+        lists = {row.name: tables(row) for row in rows}
+    except (cells.CellTableError, CharacterisationError) as error:
+        print(f"liberty: {error}", file=sys.stderr)
+        return 2
     runs = ROOT / "build" / "lib"
-    jobs = [(name, corner, runs / corner.name / name) for corner in chosen for name in TABLES]
-    data = {corner.name: {} for corner in chosen}
-    counts = {corner.name: 0 for corner in chosen}
-    levels = []
     started = time.time()
-    with ProcessPoolExecutor(max_workers=args.workers) as pool:
-        for name, corner_name, result, transients, found in pool.map(task, jobs):
-            data[corner_name].update(result)
-            counts[corner_name] += transients
-            levels += [dict(level, cell=CELL, corner=corner_name) for level in found]
-            print(f"{corner_name} {name}: {transients} transients", flush=True)
-    cell_area = area(ROOT / "lef" / f"{CELL}.lef")
+    counts = {(row.name, corner.name): {"transients": 0, "searches": [], "cpu": 0.0}
+              for row in rows for corner in chosen}
+    data = {key: {} for key in counts}
+    levels = []
+    try:
+        with ProcessPoolExecutor(max_workers=args.workers) as pool:
+            settled = {}
+            jobs = [(row.name, corner, runs / corner.name / row.name / "settled") for row in rows for corner in chosen]
+            for name, corner_name, found, transients, seconds in pool.map(settle_task, jobs):
+                settled[(name, corner_name)] = found
+                counts[(name, corner_name)]["transients"] += transients
+                counts[(name, corner_name)]["cpu"] += seconds
+                print(f"{name} {corner_name} settled CLK to Q: {transients} transients", flush=True)
+            # the longest tables first, so the last workers do not wait on one
+            jobs = [(row.name, table, corner, runs / corner.name / row.name / table, settled[(row.name, corner.name)])
+                    for row in rows for corner in chosen for table in lists[row.name]]
+            jobs.sort(key=lambda job: not job[1].startswith("DE"))
+            for name, table, corner_name, result, transients, found, searches, seconds in pool.map(task, jobs):
+                key = (name, corner_name)
+                data[key].update(result)
+                counts[key]["transients"] += transients
+                counts[key]["searches"] += searches
+                counts[key]["cpu"] += seconds
+                levels += [dict(level, cell=name, corner=corner_name) for level in found]
+                print(f"{name} {corner_name} {table}: {transients} transients", flush=True)
+    except (SimulationError, SearchError) as error:
+        print(f"liberty: {error}", file=sys.stderr)
+        return 1
     Path(args.out).mkdir(parents=True, exist_ok=True)
     for corner in chosen:
         library = f"uptide_{corner.name}"
-        text = writer.library(library, corner, [writer.flop_cell(CELL, cell_area, data[corner.name])])
-        (Path(args.out) / f"{library}.lib").write_text(text)
+        texts = [writer.flop_cell(row, area(ROOT / "lef" / f"{row.name}.lef"), gather(data[(row.name, corner.name)]))
+                 for row in rows]
+        (Path(args.out) / f"{library}.lib").write_text(writer.library(library, corner, texts))
         print(f"wrote {args.out}/{library}.lib")
     runs.mkdir(parents=True, exist_ok=True)
-    with open(runs / "runs.csv", "w", newline="") as handle:
-        table = csv.writer(handle)
-        table.writerow(["cell", "corner", "transients"])
-        for corner in chosen:
-            table.writerow([CELL, corner.name, counts[corner.name]])
+    write_runs(runs / "runs.csv", counts)
     write_levels(runs / "select_levels.csv", levels)
     print(f"characterisation took {time.time() - started:.0f} s of wall time")
     return 0

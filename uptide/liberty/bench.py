@@ -1,19 +1,26 @@
 import math
+import re
 
-from uptide.liberty.spice import Session, header
+from uptide.liberty.spice import Session, SimulationError, header
 from uptide.liberty.waves import alter, pwl
 
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]  # ns, the kit's delay index
 LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]  # pF
 CONSTRAINT = [0.0186, 0.51636, 2.5074]  # ns, the kit's constraint points
 PUSH_OUT = 1.05  # a constraint is met while CLK to Q stays within 5% of its settled value
-SETTLED = 1.5  # ns of data before or after the clock for the settled CLK to Q
-FIRST_RUNS, NEXT_RUNS = 12, 4
-FIRST_WIDTH, NEXT_WIDTH = 0.05, 0.004  # ns either side of the start
+SETTLED = 1.5  # ns of data before the clock for the settled CLK to Q
 RAIL = 0.1  # share of vdd within which an output counts as at its rail
+
+# SET-UP EDGES
+START = 0.05  # ns, the first edge of a run
+LOAD_HIGH = 0.4  # ns of CLK high that loads Q before the measured edges
+LOADED = 0.9  # ns from the start by which Q has loaded, before any measured clock edge
+OPEN_SETTLE = 0.15  # ns from the CLK fall to the first measured data edge
+PREPARE = 0.1  # ns from the CLK fall to an edge that sets up a level
+PREPARE_LEAD = 1.0  # ns from that edge to the next measured edge, past the setup time at every corner
 STEP = 0.005  # ns, the largest time step of the delay table (see doc/characterisation.md)
 CONSTRAINT_STEP = 0.010  # ns, for the constraint and pulse runs, which compare delays 5% apart
-LEAKAGE_SEGMENT = 8.0  # ns for each state of the leakage transient
+LEAKAGE_SEGMENT = 4.0  # ns for each state of the leakage transient
 
 
 def deck(cell, netlist, corner):
@@ -35,9 +42,12 @@ def settle(load):
 
 
 class Bench:
-    """Benches of a rising-edge flop with data D and select DE (Q = DE ? D : Q)."""
+    """Benches of a rising-edge flop whose next state is a data pin or a select between a
+    data pin and the stored value (Q = DE ? D : Q)."""
 
-    def __init__(self, cell, netlist, corner, folder):
+    def __init__(self, row, cell, netlist, corner, folder):
+        self.row = row
+        self.selects = row.selects
         self.cell = cell
         self.corner = corner
         self.vdd = corner.vdd
@@ -59,6 +69,13 @@ class Bench:
         stop = math.ceil(stop * 10 + 0.5) / 10 + 0.0005
         step = step or STEP
         return self.session.transient(setup, step * 1e-9, stop * 1e-9, measures, tmax=step * 1e-9)
+
+    def data_of(self, select):
+        """The input that `select` passes when high."""
+        found = re.search(rf"\b{select}\s*\?\s*([A-Za-z_][A-Za-z0-9_]*)", self.row.next_state)
+        if not found:
+            raise SimulationError(f"{self.row.name}: no input selected by {select} in {self.row.next_state}")
+        return found.group(1)
 
     def wave(self, level, edges):
         return pwl(level, edges, self.vdd)

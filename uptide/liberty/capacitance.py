@@ -1,5 +1,8 @@
 from uptide.liberty.bench import CONSTRAINT
 from uptide.liberty.spice import SimulationError
+from uptide.liberty.waves import RAMP
+
+BEFORE, AFTER = 0.3, 0.8  # ns of the charge window either side of the edge's ramp
 
 
 class Pins:
@@ -8,26 +11,42 @@ class Pins:
         v = self.vdd
         ns = 1e-9
         slew = CONSTRAINT[1]
-        events = [("CLK", "rise", 2.0), ("CLK", "fall", 6.0), ("CLK", "rise", 10.0), ("D", "rise", 14.0),
-                  ("D", "fall", 18.0), ("DE", "fall", 22.0), ("DE", "rise", 26.0)]
-        stop = 30.0
-        clock = self.wave(0, [(2.0, slew), (6.0, slew), (10.0, slew)])
-        data = self.wave(0, [(14.0, slew), (18.0, slew)])
-        enable = self.wave(1, [(22.0, slew), (26.0, slew)])
+        ramp = RAMP * slew
+        spacing = BEFORE + ramp + AFTER
+        # CLK loads 0 first; each other pin then rises and falls, and a select falls first
+        # so that it ends selecting its data again
+        clock = self.row.clock
+        events = [(clock, "rise"), (clock, "fall"), (clock, "rise")]
+        starts = {clock: 0}
+        for pin in self.row.inputs:
+            if pin == clock:
+                continue
+            first = "fall" if pin in self.selects else "rise"
+            starts[pin] = 1 if first == "fall" else 0
+            events += [(pin, first), (pin, "rise" if first == "fall" else "fall")]
+        times = [spacing * (index + 1) for index in range(len(events))]
+        edges = {pin: [] for pin in starts}
+        for (pin, edge), time in zip(events, times):
+            edges[pin].append((time, slew))
+        stop = times[-1] + spacing
+        waves = {pin: self.wave(starts[pin], edges[pin]) for pin in starts}
         measures = {}
-        for index, (pin, edge, time) in enumerate(events):
-            begin, end = time - 1.5, time + 2.0
-            measures[f"q{index}"] = f"INTEG i(v{pin.lower()}) FROM={begin * ns} TO={end * ns}"
+        for index, time in enumerate(times):
+            pin = events[index][0].lower()
+            begin, end = time - ramp / 2 - BEFORE, time + ramp / 2 + AFTER
+            measures[f"q{index}"] = f"INTEG i(v{pin}) FROM={begin * ns} TO={end * ns}"
             measures[f"e{index}"] = f"INTEG i(vvdd) FROM={begin * ns} TO={end * ns}"
-            measures[f"l{index}"] = f"AVG i(vvdd) FROM={(time - 1.9) * ns} TO={(time - 1.6) * ns}"
-        values = self.run({"CLK": clock, "D": data, "DE": enable}, 0.001, stop, measures)
+            measures[f"l{index}"] = f"AVG i(vvdd) FROM={(begin - 0.2) * ns} TO={begin * ns}"
+        values = self.run(waves, 0.001, stop, measures)
         missing = [name for name, value in values.items() if value is None]
         if missing:
             raise SimulationError(f"{self.session.folder}/session.log: pin run gave no {', '.join(missing)}")
         found = {}
-        for index, (pin, edge, time) in enumerate(events[1:], 1):
+        for index, (time, (pin, edge)) in enumerate(zip(times, events)):
+            if index == 0:
+                continue  # the first edge loads Q
+            window = (ramp + BEFORE + AFTER) * ns
             capacitance = abs(values[f"q{index}"]) / v * 1e12
-            energy = (-v * values[f"e{index}"] + v * values[f"l{index}"] * 3.5 * ns) * 1e12
+            energy = (-v * values[f"e{index}"] + v * values[f"l{index}"] * window) * 1e12
             found.setdefault(pin, {})[edge] = (capacitance, energy)
         return found
-

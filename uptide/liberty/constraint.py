@@ -1,51 +1,109 @@
 import math
 
 from uptide.liberty import search as searching
-from uptide.liberty.bench import (CONSTRAINT, CONSTRAINT_STEP, FIRST_RUNS, FIRST_WIDTH, NEXT_RUNS,
-                                    NEXT_WIDTH, PUSH_OUT, RAIL, SETTLED, settle)
+from uptide.liberty.bench import (CONSTRAINT, CONSTRAINT_STEP, LOAD_HIGH, LOADED, OPEN_SETTLE, PREPARE,
+                                    PREPARE_LEAD, PUSH_OUT, RAIL, SETTLED, START)
 from uptide.liberty.spice import SimulationError
 from uptide.liberty.waves import FAST, RAMP
 
+# SLEW MODEL
+# A constraint moves with the square root of either slew, so each axis is a straight
+# line in sqrt(slew) and the two axes add. Until an axis has two points its slope is
+# taken from these values, in ns per sqrt(ns).
+ROOTS = [math.sqrt(slew) for slew in CONSTRAINT]
+SLOPES = {"setup": (0.3, -0.25), "hold": (-0.3, 0.25)}  # data axis, clock axis
+# The first point of a table starts on the passing side, so that its search walks down
+# to the largest crossing and not into a pocket that passes below a failing hump
+FIRST_GUESS = {"setup": 0.8, "hold": 0.2}  # share of the settled CLK to Q
+FIRST_STEP = 0.2  # share of the settled CLK to Q
+ORDER = [(0, 0), (0, 1), (1, 0), (1, 1), (0, 2), (2, 0), (1, 2), (2, 1), (2, 2)]
+
+
+def along(values, row, column, axis, kind):
+    """Prediction from the points before this one on one axis, with the distance it spans."""
+    step = (1, 0) if axis == 0 else (0, 1)
+    index = (row, column)[axis]
+    previous = (row - step[0], column - step[1])
+    if index == 0 or previous not in values:
+        return None
+    before = (row - 2 * step[0], column - 2 * step[1])
+    if index >= 2 and before in values:
+        slope = (values[previous] - values[before]) / (ROOTS[index - 1] - ROOTS[index - 2])
+    else:
+        slope = SLOPES[kind][axis]
+    move = slope * (ROOTS[index] - ROOTS[index - 1])
+    return values[previous] + move, abs(move)
+
+
+def predict(values, row, column, kind, settled):
+    """First run and bracket step of a point from the points already found."""
+    if not values:
+        return FIRST_GUESS[kind] * settled, FIRST_STEP * settled
+    corner = (row - 1, column - 1)
+    if row and column and {(row - 1, column), (row, column - 1), corner} <= values.keys():
+        guess = values[(row - 1, column)] + values[(row, column - 1)] - values[corner]
+        move = abs(guess - values[corner])
+        return guess, max(0.005, 0.1 * move)
+    for axis in (1, 0):
+        found = along(values, row, column, axis, kind)
+        if found:
+            guess, move = found
+            return guess, max(0.01, 0.25 * move)
+    raise searching.SearchError(f"no point found next to ({row}, {column})")
+
 
 class Constraints:
-    def capture(self, pin, kind, edge, held, data_slew, clock_slew, offset):
+    settled = {}  # (clock slew, Q edge): settled CLK to Q in ns, shared by every table
+
+    def capture(self, pin, kind, edge, held, data_slew, clock_slew, offset, settled=None):
         """One run of the constraint bench: Q first loads `held`, then the pin makes its `edge`
         (rise or fall) `offset` ns before (setup) or after (hold) the test edge of CLK.
         Returns the CLK to Q delay in ns (None where Q did not cross), the value Q should
         take, the value it held before, and the measured values."""
-        ramp = RAMP * max(clock_slew, data_slew)
-        gap = ramp + settle(0.0) + SETTLED
-        load_edge = 0.5 + RAMP * clock_slew
-        fall_0 = load_edge + gap
-        test = fall_0 + 2 * gap
-        prepare = fall_0 + gap / 2  # data moves to its starting level while the master is open
-        at = test - offset if kind == "setup" else test + offset
-        stop = max(test, at) + gap
-        if at - RAMP * data_slew / 2 < fall_0 + RAMP * clock_slew:
-            raise SimulationError(f"{pin} {kind} offset {offset:.4g} ns reaches back past the clock's fall")
         start = 0 if edge == "rise" else 1  # the pin's level before its edge
-        if pin == "D":
+        select = pin if pin in self.selects else None
+        open_at = START + LOAD_HIGH
+        prepare = open_at + PREPARE
+        if select is None:
             # the clock takes the new level when setup is met and the old one when hold is;
             # Q first holds the other value, so that meeting the constraint moves Q
             expect = 1 - start if kind == "setup" else start
             held = 1 - expect
-            edges_d = ([(prepare, FAST)] if start != held else []) + [(at, data_slew)]
-            waves = {"D": self.wave(held, edges_d), "DE": self.wave(1, [])}
+            levels = {pin: held}
+            prepares = {pin: [(prepare, FAST)]} if start != held else {}
+            others = {name: 1 for name in self.selects}
         else:
-            # D takes the other value after Q has loaded `held`, so DE chooses between the two
-            edges_d = [(prepare, FAST)]
-            edges_de = ([(prepare, FAST)] if start != 1 else []) + [(at, data_slew)]
-            waves = {"D": self.wave(held, edges_d), "DE": self.wave(1, edges_de)}
-            selected = 1 - start if kind == "setup" else start  # the DE level that the clock sees
-            expect = 1 - held if selected else held
-        clock = self.wave(0, [(load_edge, clock_slew), (fall_0, clock_slew), (test, clock_slew)])
-        waves["CLK"] = clock
+            # the data takes the other value after Q has loaded `held`, so the select
+            # chooses between the two
+            data = self.data_of(select)
+            levels = {pin: 1, data: held}
+            prepares = {data: [(prepare, FAST)]}
+            if start != 1:
+                prepares[pin] = [(prepare, FAST)]
+            chosen = 1 - start if kind == "setup" else start  # the level that the clock sees
+            expect = 1 - held if chosen else held
+            others = {name: 1 for name in self.selects if name != pin}
+        ready = prepare + PREPARE_LEAD if prepares else open_at + OPEN_SETTLE
+        clock_half, data_half = RAMP * clock_slew / 2, RAMP * data_slew / 2
+        sign = 1 if kind == "setup" else -1
+        test = max(ready, START + LOADED) + clock_half
+        test = max(test, ready + data_half + sign * offset)
+        at = test - sign * offset
+        before = test - clock_half
+        if settled is None:
+            stop = test + clock_half + SETTLED
+        else:
+            stop = max(test + 2 * settled, at + data_half + settled) + 0.1
+        waves = {name: self.wave(level, []) for name, level in others.items()}
+        for name, level in levels.items():
+            waves[name] = self.wave(level, prepares.get(name, []) + [(at, data_slew)] * (name == pin))
+        waves[self.row.clock] = self.wave(0, [(START, FAST), (open_at, FAST), (test, clock_slew)])
         v = self.vdd
         ns = 1e-9
-        before = test - RAMP * clock_slew
+        clock = self.row.clock.lower()
         direction = "RISE" if expect == 1 else "FALL"
         measures = {
-            "delay": f"TRIG v(clk) VAL={v / 2} RISE=2 TARG v(q) VAL={v / 2} {direction}=1 TD={before * ns}",
+            "delay": f"TRIG v({clock}) VAL={v / 2} RISE=2 TARG v(q) VAL={v / 2} {direction}=1 TD={before * ns}",
             "held": f"FIND v(q) AT={before * ns}",
             "final": f"FIND v(q) AT={(stop - 0.05) * ns}",
             "high": f"MAX v(q) FROM={before * ns} TO={(stop - 0.05) * ns}",
@@ -60,57 +118,87 @@ class Constraints:
         delay = values["delay"] / ns if values["delay"] is not None else None
         return delay, expect, held, values
 
-    def constraint_passes(self, pin, kind, edge, held, data_slew, clock_slew, settled):
-        def passes(offset):
-            delay, expect, loaded, values = self.capture(pin, kind, edge, held, data_slew, clock_slew, offset)
+    def constraint_measure(self, pin, kind, edge, held, data_slew, clock_slew):
+        """The search's measure at one point: (passed, excess over the push-out limit in ns)."""
+        def measure(offset):
+            settled = self.settled_for(pin, kind, edge, held, clock_slew)
+            delay, expect, loaded, values = self.capture(pin, kind, edge, held, data_slew, clock_slew, offset,
+                                                         settled)
             v = self.vdd
             at_rail = abs(values["final"] - expect * v) <= RAIL * v
             if expect == loaded:
                 # Q must not move: the old value stays, with no swing past half the supply
-                return at_rail and (values["high"] < v / 2 if loaded == 0 else values["low"] > v / 2)
-            return at_rail and delay is not None and delay <= PUSH_OUT * settled
-        return passes
+                still = values["high"] < v / 2 if loaded == 0 else values["low"] > v / 2
+                return at_rail and still, None
+            if delay is None:
+                return False, None
+            excess = delay - PUSH_OUT * settled
+            return at_rail and excess <= 0, excess
+        return measure
 
-    def settled_delay(self, pin, kind, edge, held, data_slew, clock_slew):
-        delay, expect, loaded, values = self.capture(pin, kind, edge, held, data_slew, clock_slew, SETTLED)
+    def expected(self, pin, kind, edge, held):
+        start = 0 if edge == "rise" else 1
+        if pin not in self.selects:
+            expect = 1 - start if kind == "setup" else start
+            return expect, 1 - expect
+        chosen = 1 - start if kind == "setup" else start
+        return (1 - held if chosen else held), held
+
+    def settled_for(self, pin, kind, edge, held, clock_slew):
+        expect, loaded = self.expected(pin, kind, edge, held)
         if expect == loaded:
             return None
-        if delay is None:
-            raise SimulationError(f"{self.session.folder}/session.log: {pin} {kind} {edge}: Q does not switch "
-                                  f"{SETTLED} ns from the clock")
+        key = (clock_slew, "rise" if expect else "fall")
+        if key not in self.settled:
+            raise SimulationError(f"no settled CLK to Q for Q {key[1]} at {clock_slew} ns")
+        return self.settled[key]
+
+    def settled_delay(self, clock_slew, q_edge):
+        """CLK to Q with D moved SETTLED ns before the clock, for Q rising or falling."""
+        data = self.row.data[0]
+        delay, expect, loaded, values = self.capture(data, "setup", q_edge, None, FAST, clock_slew, SETTLED)
+        if delay is None or abs(values["final"] - expect * self.vdd) > RAIL * self.vdd:
+            raise SimulationError(f"{self.session.folder}/session.log: Q does not {q_edge} {SETTLED} ns "
+                                  f"after {data}")
         return delay
 
     def constraint_table(self, pin, kind, edge, helds):
-        """3 by 3 table (data slew by clock slew) of the least offset, the worse of the held levels,
-        and each level's offset at every point searched at more than one."""
+        """3 by 3 table (data slew by clock slew) of the least offset, the worse of the held
+        levels, each level's offset at every point searched at more than one, and the searches."""
         table = [[None] * len(CONSTRAINT) for _ in CONSTRAINT]
-        levels = []
-        for row, data_slew in enumerate(CONSTRAINT):
-            for column, clock_slew in enumerate(CONSTRAINT):
-                values = []
-                for held in helds:
-                    settled = self.settled_delay(pin, kind, edge, held, data_slew, clock_slew)
-                    cliff = settled is None
-                    passes = self.constraint_passes(pin, kind, edge, held, data_slew, clock_slew, settled)
-                    neighbour = table[row][column - 1] if column else (table[row - 1][0] if row else None)
-                    result = None
-                    if neighbour is not None:
-                        try:
-                            result = searching.search(passes, neighbour, NEXT_WIDTH, NEXT_RUNS, cliff)
-                        except searching.SearchError:
-                            result = None
-                    if result is None:
-                        guess = neighbour if neighbour is not None else (0.1 if kind == "setup" else 0.0)
-                        result = searching.search(passes, guess, FIRST_WIDTH, FIRST_RUNS, cliff)
-                        if cliff and result.passing - result.failing > searching.guard(result.passing):
-                            raise searching.SearchError(f"{pin} {kind} {edge}: bracket too wide")
-                    values.append(result.value)
-                table[row][column] = worse(values, f"{pin} {kind} {edge} at {data_slew} and {clock_slew} ns")
-                if len(helds) > 1:
-                    levels += [{"pin": pin, "kind": kind, "edge": edge, "data_slew": data_slew,
-                                "clock_slew": clock_slew, "held": held, "value": value,
-                                "written": value == table[row][column]} for held, value in zip(helds, values)]
-        return table, levels
+        levels, searches = [], []
+        found = {held: {} for held in helds}
+        slopes = {held: {} for held in helds}
+        for row, column in ORDER:
+            data_slew, clock_slew = CONSTRAINT[row], CONSTRAINT[column]
+            values = []
+            for held in helds:
+                where = (f"{self.row.name} {pin} {kind} {edge}" + (f" held {held}" if held is not None else "")
+                         + f" at {data_slew} ns data and {clock_slew} ns clock slew")
+                expect, loaded = self.expected(pin, kind, edge, held)
+                cliff = expect == loaded
+                scale = max(delay for (slew, edge), delay in self.settled.items() if slew == CONSTRAINT[0])
+                guess, step = predict(found[held], row, column, kind, scale)
+                near = [slopes[held][point] for point in ((row - 1, column), (row, column - 1))
+                        if slopes[held].get(point) is not None]
+                slope = sum(near) / len(near) if near else None
+                measure = self.constraint_measure(pin, kind, edge, held, data_slew, clock_slew)
+                if cliff:
+                    step = min(step, 0.9 * searching.guard(guess))
+                before = self.transients
+                result = searching.find(measure, guess, step, where, cliff=cliff, slope=slope)
+                result.transients = self.transients - before
+                searches.append(result)
+                found[held][(row, column)] = result.passing
+                slopes[held][(row, column)] = result.slope
+                values.append(result.value)
+            table[row][column] = worse(values, f"{pin} {kind} {edge} at {data_slew} and {clock_slew} ns")
+            if len(helds) > 1:
+                levels += [{"pin": pin, "kind": kind, "edge": edge, "data_slew": data_slew,
+                            "clock_slew": clock_slew, "held": held, "value": value,
+                            "written": value == table[row][column]} for held, value in zip(helds, values)]
+        levels.sort(key=lambda level: (CONSTRAINT.index(level["data_slew"]), CONSTRAINT.index(level["clock_slew"])))
+        return table, levels, searches
 
 
 def worse(values, point):

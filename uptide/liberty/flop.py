@@ -9,4 +9,4 @@ __all__ = ["CONSTRAINT", "LOADS", "SLEWS", "Flop"]
 
 
 class Flop(ClockToQ, Constraints, PulseWidth, Pins, Leakage, Bench):
-    """Benches of a rising-edge flop with data D and select DE (Q = DE ? D : Q), one module per arc kind."""
+    """Benches of a rising-edge flop of the cell table, one module per arc kind."""

@@ -1,3 +1,4 @@
+from itertools import product
 from pathlib import Path
 
 from uptide.liberty.bench import LEAKAGE_SEGMENT, RAIL
@@ -7,39 +8,46 @@ from uptide.liberty.waves import FAST
 
 class Leakage:
     def leakage(self):
-        """Leakage power (pW) in every state of CLK, D, DE and Q.
+        """Leakage power (pW) in every state of the inputs and Q.
 
         A transient walks through the states and records every node at the end of each.
         The held nodes settle through off devices for microseconds, so the power comes from
         operating points started from those voltages (.nodeset), all sources counted."""
         v = self.vdd
         ns = 1e-9
-        states = [(clock, data, enable, q) for clock in (0, 1) for data in (0, 1) for enable in (0, 1) for q in (0, 1)]
-        clock_edges, data_edges, enable_edges = [], [], []
-        levels = {"CLK": 0, "D": 0, "DE": 1}
+        clock, data = self.row.clock, self.row.data[0]
+        names = self.row.inputs
+        states = [state + (q,) for state in product((0, 1), repeat=len(names)) for q in (0, 1)]
+        edges = {name: [] for name in names}
+        levels = {name: 1 if name in self.selects else 0 for name in names}
+        start = dict(levels)
         segment = LEAKAGE_SEGMENT
         ends = []
         time = 0.0
 
-        def move(pin, edges, target, at):
+        def move(pin, target, at):
             if levels[pin] != target:
-                edges.append((at, FAST))
+                edges[pin].append((at, FAST))
                 levels[pin] = target
 
-        for clock, data, enable, q in states:
+        for state in states:
             begin = time
-            # load q: DE high, D at q, a rising clock edge
-            if levels["CLK"] == 1:
-                move("CLK", clock_edges, 0, begin + 0.5)
-            move("DE", enable_edges, 1, begin + 1.0)
-            move("D", data_edges, q, begin + 1.0)
-            move("CLK", clock_edges, 1, begin + 2.0)
-            move("CLK", clock_edges, clock, begin + 3.5)
-            move("D", data_edges, data, begin + 4.0)
-            move("DE", enable_edges, enable, begin + 4.0)
+            wanted = dict(zip(names, state))
+            q = state[-1]
+            # load q: the selects high, the data at q, a rising clock edge
+            if levels[clock] == 1:
+                move(clock, 0, begin + 0.2)
+            for name in self.selects:
+                move(name, 1, begin + 0.4)
+            move(data, q, begin + 0.4)
+            move(clock, 1, begin + 0.8)
+            move(clock, wanted[clock], begin + 1.6)
+            for name in names:
+                if name != clock:
+                    move(name, wanted[name], begin + 2.0)
             ends.append(begin + segment - 0.2)
             time += segment
-        waves = {"CLK": self.wave(0, clock_edges), "D": self.wave(0, data_edges), "DE": self.wave(1, enable_edges)}
+        waves = {name: self.wave(start[name], edges[name]) for name in names}
         inner = sorted({net for device in self.cell.devices for net in (device.drain, device.gate, device.source)}
                        - set(self.cell.ports))
         measures = {}
@@ -57,9 +65,9 @@ class Leakage:
         lines = [f"* {self.cell.name} leakage at {self.corner.name}", header(self.corner, self.netlist)]
         prints = {}
         for index, state in enumerate(states):
-            if abs(values[f"q{index}"] - state[3] * v) > RAIL * v:
+            if abs(values[f"q{index}"] - state[-1] * v) > RAIL * v:
                 raise SimulationError(f"{self.session.folder}/session.log: leakage state {state} did not hold Q")
-            levels = dict(zip(("clk", "d", "de"), state[:3]))
+            levels = {name.lower(): level for name, level in zip(names, state)}
             lines.append(f".subckt state{index}")
             lines.append(f"xdut {nodes} {self.cell.name}")
             lines.append(f"vvdd vdd 0 {v:g}")
@@ -87,7 +95,7 @@ class Leakage:
             power, q = found_values.get(f"p{index}"), found_values.get(f"o{index}")
             if power is None or q is None:
                 raise SimulationError(f"{session.folder}/session.log: no operating point for {state}")
-            if abs(q - state[3] * v) > RAIL * v:
+            if abs(q - state[-1] * v) > RAIL * v:
                 raise SimulationError(f"{session.folder}/session.log: the operating point of {state} lost Q")
             found[state] = power * 1e12
         return found

@@ -1,57 +1,83 @@
 from uptide.liberty import search as searching
-from uptide.liberty.bench import (CONSTRAINT, CONSTRAINT_STEP, FIRST_RUNS, FIRST_WIDTH, NEXT_RUNS,
-                                    NEXT_WIDTH, RAIL, SETTLED, settle)
+from uptide.liberty.bench import CONSTRAINT, CONSTRAINT_STEP, LOAD_HIGH, LOADED, PREPARE, PREPARE_LEAD, RAIL, START
 from uptide.liberty.spice import SimulationError
 from uptide.liberty.waves import FAST, RAMP
 
+FIRST_WIDTH = 0.15  # ns, the first run at the fastest slew
+FIRST_STEP = 0.05  # ns
+
 
 class PulseWidth:
-    def pulse_passes(self, level, value, clock_slew):
-        """A CLK pulse at `level` (1: high, 0: low) of the given width still moves `value` to Q."""
-        def passes(width):
-            ramp = RAMP * clock_slew
-            gap = ramp + settle(0.0) + SETTLED
-            load_edge = 0.5 + ramp
-            fall_0 = load_edge + gap
+    def formable(self, clock_slew):
+        """Narrowest pulse whose two ramps do not overlap."""
+        return RAMP * clock_slew + FAST
+
+    def pulse_measure(self, level, clock_slew):
+        """A CLK pulse at `level` (1: high, 0: low) of a given width must carry a 1 and then a 0
+        to Q; both pulses are in one run. A pulse too narrow to form fails without a run."""
+        clock, data = self.row.clock, self.row.data[0]
+        settle = 2 * max(delay for (slew, edge), delay in self.settled.items() if slew == clock_slew)
+        half = RAMP * clock_slew / 2
+
+        def measure(width):
+            if width <= self.formable(clock_slew):
+                return False, None
+            checks = []
             if level == 1:
-                begin = fall_0 + gap
-                clock_edges = [(load_edge, clock_slew), (fall_0, clock_slew), (begin, clock_slew),
-                               (begin + width, clock_slew)]
-                data_at = fall_0 + gap / 2
+                # CLK low opens the master to D, and the pulse must pass it through the slave
+                open_at = START + LOAD_HIGH
+                clock_edges = [(START, FAST), (open_at, FAST)]
+                data_edges = [(open_at + PREPARE, FAST)]
+                time = max(open_at + PREPARE + PREPARE_LEAD, START + LOADED)
+                for value in (1, 0):
+                    begin = time + half
+                    clock_edges += [(begin, clock_slew), (begin + width, clock_slew)]
+                    check = begin + width + settle
+                    checks.append((value, check))
+                    if value == 1:
+                        data_edges.append((begin + width + half + PREPARE, FAST))
+                        time = max(check + 0.05, begin + width + half + PREPARE + PREPARE_LEAD)
             else:
-                rise_1 = fall_0 + gap
-                begin = rise_1 + gap
-                clock_edges = [(load_edge, clock_slew), (fall_0, clock_slew), (rise_1, clock_slew),
-                               (begin, clock_slew), (begin + width, clock_slew)]
-                data_at = rise_1 + gap / 2
-            if width <= RAMP * clock_slew + FAST:
-                return False
-            stop = begin + width + gap
-            waves = {"CLK": self.wave(0, clock_edges), "D": self.wave(1 - value, [(data_at, FAST)]),
-                     "DE": self.wave(1, [])}
-            values = self.run(waves, 0.0, stop, {"final": f"FIND v(q) AT={(stop - 0.05) * 1e-9}"},
-                              step=CONSTRAINT_STEP)
-            if values["final"] is None:
-                raise SimulationError(f"{self.session.folder}/session.log: pulse run gave no final")
-            return abs(values["final"] - value * self.vdd) <= RAIL * self.vdd
-        return passes
+                # D moves while CLK is high, and the low pulse must let the master take it
+                clock_edges = [(START, FAST)]
+                data_edges = [(START + LOAD_HIGH, FAST)]
+                time = max(START + LOAD_HIGH + PREPARE_LEAD, START + LOADED)
+                for value in (1, 0):
+                    begin = time + half
+                    clock_edges += [(begin, clock_slew), (begin + width, clock_slew)]
+                    check = begin + width + settle
+                    checks.append((value, check))
+                    if value == 1:
+                        moved = max(check, begin + width + half) + 0.05
+                        data_edges.append((moved, FAST))
+                        time = moved + PREPARE_LEAD
+            stop = checks[-1][1] + 0.1
+            waves = {clock: self.wave(0, clock_edges), data: self.wave(0, data_edges)}
+            waves.update({name: self.wave(1, []) for name in self.selects})
+            measures = {f"q{index}": f"FIND v(q) AT={check * 1e-9}" for index, (value, check) in enumerate(checks)}
+            values = self.run(waves, 0.0, stop, measures, step=CONSTRAINT_STEP)
+            passed = True
+            for index, (value, check) in enumerate(checks):
+                if values.get(f"q{index}") is None:
+                    raise SimulationError(f"{self.session.folder}/session.log: pulse run gave no q{index}")
+                passed &= abs(values[f"q{index}"] - value * self.vdd) <= RAIL * self.vdd
+            return passed, None
+        return measure
 
     def pulse_table(self, level):
-        widths = []
+        """Least CLK pulse at `level` on each constraint slew, with the searches."""
+        widths, searches = [], []
         for clock_slew in CONSTRAINT:
-            worst = None
-            for value in (0, 1):
-                passes = self.pulse_passes(level, value, clock_slew)
-                start = widths[-1] if widths else 0.1
-                result = None
-                if widths:
-                    try:
-                        result = searching.search(passes, start, NEXT_WIDTH, NEXT_RUNS, cliff=True)
-                    except searching.SearchError:
-                        result = None
-                if result is None:
-                    result = searching.search(passes, max(start, RAMP * clock_slew + FIRST_WIDTH), FIRST_WIDTH,
-                                              FIRST_RUNS, cliff=True)
-                worst = result.value if worst is None else max(worst, result.value)
-            widths.append(worst)
-        return widths
+            bound = self.formable(clock_slew)
+            if widths:
+                guess = max(widths[-1], bound + searching.guard(bound) / 2)
+                step = 0.9 * searching.guard(guess)
+            else:
+                guess, step = max(FIRST_WIDTH, bound + FIRST_STEP), FIRST_STEP
+            where = f"{self.row.name} CLK {'high' if level else 'low'} pulse at {clock_slew} ns"
+            before = self.transients
+            result = searching.find(self.pulse_measure(level, clock_slew), guess, step, where, cliff=True)
+            result.transients = self.transients - before
+            searches.append(result)
+            widths.append(result.value)
+        return widths, searches

@@ -82,60 +82,104 @@ def when(state, names):
     return "&".join(name if level else f"!{name}" for name, level in zip(names, state))
 
 
-def flop_cell(name, area, data):
-    """A rising-edge flop Q = DE ? D : Q from the characterised data."""
-    out = [f"  cell ({name}) {{\n", f"    area : {area:.4f};\n"]
+def liberty_function(function):
+    """A next-state function with ? : written with & | ! alone: S ? A : B is (S&A)|(!S&B)."""
+    text = strip(function)
+    question = top_level(text, "?")
+    if question is None:
+        return text
+    select, rest = text[:question].strip(), text[question + 1:]
+    pending = 0
+    depth = 0
+    for index, character in enumerate(rest):
+        depth += {"(": 1, ")": -1}.get(character, 0)
+        if depth:
+            continue
+        if character == "?":
+            pending += 1
+        elif character == ":":
+            if pending == 0:
+                high, low = liberty_function(rest[:index]), liberty_function(rest[index + 1:])
+                return f"({select}&{bracket(high)})|(!{select}&{bracket(low)})"
+            pending -= 1
+    raise ValueError(f"no ':' for the '?' in {function!r}")
+
+
+def strip(text):
+    """The text without spaces at its ends or parentheses around the whole."""
+    text = text.strip()
+    while text.startswith("(") and top_level(text[1:], ")") == len(text) - 2:
+        text = text[1:-1].strip()
+    return text
+
+
+def top_level(text, wanted):
+    """Index of the first `wanted` outside parentheses (a ')' closes the level the text opens in)."""
+    depth = 0
+    for index, character in enumerate(text):
+        if character == wanted and depth == 0:
+            return index
+        depth += {"(": 1, ")": -1}.get(character, 0)
+    return None
+
+
+def bracket(text):
+    return text if text.isidentifier() else f"({text})"
+
+
+def pin_group(pin, pins, clock=False):
+    capacitance = max(pins[pin]["rise"][0], pins[pin]["fall"][0])
+    return (f"    pin ({pin}) {{\n      direction : input;\n" + ("      clock : true;\n" if clock else "")
+            + "      related_ground_pin : VSS;\n      related_power_pin : VDD;\n"
+            f"      capacitance : {capacitance:.6g};\n"
+            f"      rise_capacitance : {pins[pin]['rise'][0]:.6g};\n"
+            f"      fall_capacitance : {pins[pin]['fall'][0]:.6g};\n"
+            "      internal_power () {\n"
+            f"        rise_power (scalar) {{\n          values (\"{pins[pin]['rise'][1]:.6g}\");\n        }}\n"
+            f"        fall_power (scalar) {{\n          values (\"{pins[pin]['fall'][1]:.6g}\");\n        }}\n"
+            "      }\n")
+
+
+def flop_cell(row, area, data):
+    """A rising-edge flop of the cell table from the characterised data."""
+    names = row.inputs + (row.output,)
+    out = [f"  cell ({row.name}) {{\n", f"    area : {area:.4f};\n"]
     leakage = data["leakage"]
     out.append(f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.6g};\n")
     for state, power in sorted(leakage.items()):
         out.append(f"    leakage_power () {{\n      value : {power:.6g};\n"
-                   f"      when : \"{when(state, ('CLK', 'D', 'DE', 'Q'))}\";\n    }}\n")
+                   f"      when : \"{when(state, names)}\";\n    }}\n")
     out.append("    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : VDD;\n    }\n")
     out.append("    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : VSS;\n    }\n")
-    out.append('    ff (IQ, IQN) {\n      clocked_on : "CLK";\n      next_state : "(DE&D)|(!DE&IQ)";\n    }\n')
+    out.append(f'    ff (IQ, IQN) {{\n      clocked_on : "{row.clock}";\n'
+               f'      next_state : "{liberty_function(row.next_state)}";\n    }}\n')
     pins = data["pins"]
-    # CLK
-    capacitance = max(pins["CLK"]["rise"][0], pins["CLK"]["fall"][0])
-    out.append("    pin (CLK) {\n      direction : input;\n      clock : true;\n"
-               "      related_ground_pin : VSS;\n      related_power_pin : VDD;\n"
-               f"      capacitance : {capacitance:.6g};\n"
-               f"      rise_capacitance : {pins['CLK']['rise'][0]:.6g};\n"
-               f"      fall_capacitance : {pins['CLK']['fall'][0]:.6g};\n")
-    out.append("      internal_power () {\n"
-               f"        rise_power (scalar) {{\n          values (\"{pins['CLK']['rise'][1]:.6g}\");\n        }}\n"
-               f"        fall_power (scalar) {{\n          values (\"{pins['CLK']['fall'][1]:.6g}\");\n        }}\n"
-               "      }\n")
-    out.append('      timing () {\n        related_pin : "CLK";\n        timing_type : min_pulse_width;\n')
+    # CLOCK
+    out.append(pin_group(row.clock, pins, clock=True))
+    out.append(f'      timing () {{\n        related_pin : "{row.clock}";\n        timing_type : min_pulse_width;\n')
     out.append(table("rise_constraint", "width_3", data["width_high"], 8))
     out.append(table("fall_constraint", "width_3", data["width_low"], 8))
     out.append("      }\n    }\n")
-    # D and DE
-    for pin in ("D", "DE"):
-        capacitance = max(pins[pin]["rise"][0], pins[pin]["fall"][0])
-        out.append(f"    pin ({pin}) {{\n      direction : input;\n"
-                   "      related_ground_pin : VSS;\n      related_power_pin : VDD;\n"
-                   f"      capacitance : {capacitance:.6g};\n"
-                   f"      rise_capacitance : {pins[pin]['rise'][0]:.6g};\n"
-                   f"      fall_capacitance : {pins[pin]['fall'][0]:.6g};\n")
-        out.append("      internal_power () {\n"
-                   f"        rise_power (scalar) {{\n          values (\"{pins[pin]['rise'][1]:.6g}\");\n        }}\n"
-                   f"        fall_power (scalar) {{\n          values (\"{pins[pin]['fall'][1]:.6g}\");\n        }}\n"
-                   "      }\n")
+    # DATA AND SELECTS
+    for pin in row.inputs:
+        if pin == row.clock:
+            continue
+        out.append(pin_group(pin, pins))
         for kind in ("setup", "hold"):
-            out.append(f'      timing () {{\n        related_pin : "CLK";\n        timing_type : {kind}_rising;\n')
+            out.append(f'      timing () {{\n        related_pin : "{row.clock}";\n        timing_type : {kind}_rising;\n')
             out.append(table("rise_constraint", "constraint_3x3", data[f"{pin}_{kind}_rise"], 8))
             out.append(table("fall_constraint", "constraint_3x3", data[f"{pin}_{kind}_fall"], 8))
             out.append("      }\n")
         out.append("    }\n")
     # Q
-    out.append('    pin (Q) {\n      direction : output;\n      function : "IQ";\n'
+    out.append(f'    pin ({row.output}) {{\n      direction : output;\n      function : "IQ";\n'
                "      related_ground_pin : VSS;\n      related_power_pin : VDD;\n"
                "      max_capacitance : 0.3;\n      max_transition : 2.5074;\n")
-    out.append('      internal_power () {\n        related_pin : "CLK";\n')
+    out.append(f'      internal_power () {{\n        related_pin : "{row.clock}";\n')
     out.append(table("rise_power", "energy_7x7", data["rise_power"], 8))
     out.append(table("fall_power", "energy_7x7", data["fall_power"], 8))
     out.append("      }\n")
-    out.append('      timing () {\n        related_pin : "CLK";\n        timing_sense : non_unate;\n'
+    out.append(f'      timing () {{\n        related_pin : "{row.clock}";\n        timing_sense : non_unate;\n'
                "        timing_type : rising_edge;\n")
     for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         out.append(table(key, "delay_7x7", data[key], 8))

@@ -54,6 +54,8 @@ Only uptide_dfe_1 is drawn. It is 14.88 um wide (31 sites), the plan's budget, a
 | uptide_dfe_4 | DE ? D : Q | none | next | no |
 | uptide_dfre_4 | DE ? D : Q | RESET_B low clears | next | no |
 
+Each cell is described once, in the cell table of uptide/cells/table.py: its ports in CDL order, next-state function, asynchronous pins with their sense, release and nearest kit cells. The kit check, the Verilog writer, the characteriser and the layout generator read that table, and a drawn cell whose CDL lacks a port of its row, or lists the ports in another order, stops them with the cell and the port named.
+
 The ports of uptide_dfe_1, in the order of its CDL:
 
 | port | direction | function |
@@ -73,7 +75,7 @@ block/ holds a small control block for the ORFS ihp-sg13g2 platform that uses ou
 
 ## Layout flow
 
-`python -m uptide.build` draws every cell of `uptide.cells.CELLS` in these steps:
+`python -m uptide.build` draws every drawn cell of the table (`uptide.cells.CELLS`) in these steps:
 
 1. `uptide.rules` reads the kit's DRC rule table and layer map. A missing, unknown or garbled value stops the build with the rule's name.
 2. `uptide.template` gives the row template (rails, NWell and pSD edges, tie strips) as fixed numbers measured once from the kit's flop layouts by `uptide.measure_template`.
@@ -107,7 +109,7 @@ The committed LEF and Liberty files are `[[rebuilt]]` views, so sign-off fails w
 | venv | creates .venv and installs the package with its test extras |
 | gds, lef | runs the generator for every cell |
 | extract | `signoff extract` for every cell |
-| lib | characterises every cell at every corner into build/lib (`python -m uptide.liberty`), with the transient count in build/lib/runs.csv |
+| lib | characterises every drawn cell at every corner into build/lib (`python -m uptide.liberty`, or `--cell NAME` for one), with the transients, searches, runs per search and CPU of each cell and corner in build/lib/runs.csv |
 | verilog | checks that the committed Verilog equals the one written from the committed typical Liberty |
 | kitcheck | rewrites doc/kit_coverage.md (`python -m uptide.kitcheck --check` only compares) |
 | pinaccess | checks the pin span and Metal2 clearance of each committed LEF (`uptide.pingeometry`), then places it in OpenROAD at every Metal2 track phase of the platform, in both flips, and requires an access point on every pin |

@@ -4,15 +4,20 @@
 
 ## Benches
 
-Each table runs in one ngspice process with one thread. The process loads the models and the cell once, and the characteriser then sends it one run after another through its pipe, setting the PWL sources and the load with `alter`. Tables run in parallel, one worker per core, each in its own folder under build/lib/CORNER/TABLE.
+The cell table (uptide/cells/table.py) gives the tables a cell gets. Every drawn cell is characterised, or those named with `--cell`. A row with a pin that has no bench yet (RESET_B, SET_B, SE, SI) stops the run with the cell and the pin named.
+
+Each table runs in one ngspice process with one thread. The process loads the models and the cell once, and the characteriser then sends it one run after another through its pipe, setting the PWL sources and the load with `alter`. Tables run in parallel, one worker per core, each in its own folder under build/lib/CORNER/CELL/TABLE, and the longest (the DE constraint tables) start first.
 
 | table | module | points | what a run does |
 |---|---|---|---|
-| CLK to Q delay and slew, Q internal energy | clock_to_q.py | 7 by 7 on the kit's index | loads 0, then Q rises on one CLK edge and falls on the next, so rise and fall come from one run |
+| settled CLK to Q | constraint.py | 3 clock slews, Q rising and falling | D moves 1.5 ns before the clock, so Q switches with no push-out; run first and shared by every constraint and pulse table |
+| CLK to Q delay and slew, Q internal energy | clock_to_q.py | 7 by 7 on the kit's index, one job per input slew | loads 0, then Q rises on one CLK edge and falls on the next, so rise and fall come from one run |
 | setup and hold of D and DE, each edge of the pin | constraint.py | 3 by 3 on 0.0186, 0.51636 and 2.5074 ns | Q first loads the value that the constrained edge must replace, then the pin moves the given offset before or after the test edge |
-| minimum pulse width, CLK high and low | pulse.py | 3 points | a pulse of the given width must still carry a new value to Q, for either value |
+| minimum pulse width, CLK high and low | pulse.py | 3 points | two pulses of the given width in one run must carry a 1 and then a 0 to Q |
 | pin capacitance and input energy | capacitance.py | one run | each input edge alone with Q still, charge over swing |
 | leakage in all 16 states of CLK, D, DE and Q | leakage.py | one run and one operating point | the transient walks through the states and records every node; the power then comes from operating points started from those voltages, all sources counted |
+
+Only the edges that are measured take the table's slew. The edges that load Q, open the master or set a level up use the fastest slew, 18.6 ps. A run loads Q with a 0.4 ns clock pulse, and its first measured clock edge starts 0.9 ns into the run, by which time Q has loaded at both corners (a run checks that it has and fails otherwise). A level that is set up reaches its pin 1.0 ns before the next measured edge starts, which is past the setup time of the fastest edges at both corners. With 0.4 ns, the first version of these benches pushed CLK to Q out by 23 ps at the slow corner and moved holds by up to 38 ps. After the measured edge a run lasts twice the settled CLK to Q, so a late output is still seen.
 
 The held nodes of a state settle through off devices for microseconds, so a supply current averaged a few ns after the last edge read up to 8 times the settled figure. The operating points give the settled one.
 
@@ -20,11 +25,22 @@ Thresholds follow the kit: delay at 50%, slew from 20% to 80%, and input edges a
 
 ## Constraints
 
-A constraint is the least offset at which CLK to Q stays within 5% of its settled value (the offset at 1.5 ns) and Q reaches its new rail. Where Q must not switch (DE storing the held value), the offset is a cliff, and the run must leave Q at its rail without crossing half the supply.
+A constraint is the least offset at which CLK to Q stays within 5% of its settled value and Q reaches its new rail. The settled value depends on the clock slew and the edge of Q only, so it is run once per clock slew and edge and shared by every table. Where Q must not switch (DE storing the held value), the offset is a cliff, and the run must leave Q at its rail without crossing half the supply.
 
-- The first point of a table is searched from a guess with up to 12 runs. Each later point starts from its neighbour's result, 4 ps either side, and is capped at 4 runs. Where those 4 runs do not bracket the limit, which on this coarse grid is most points, the point is searched again like a first point, so the cap of 4 is not met.
-- The passing end of the final bracket is written. At a cliff it gets a guard of max(5 ps, 5%), and the bracket must be narrower than the guard (design review R4).
-- DE is searched with D at the other value from the one held, for a held 0 and a held 1, at every point, and the worse is written (second review, S2).
+Every point is one search (uptide/liberty/search.py):
+
+- The first run is placed by a slew model of the points already found (uptide/liberty/constraint.py). A constraint moves about linearly with the square root of either slew, so each axis is a straight line in the root of the slew, and the two axes add: a point with three neighbours takes the sum of its row and column neighbours less their common corner. Extended from the first two points of each axis of the 16 constraint tables committed at 84874a9, the root model put the slowest point of the first row and column within 4 to 165 ps, where a straight line in the slew missed by 52 to 1047 ps.
+- The points are searched in the order (0, 0), (0, 1), (1, 0), (1, 1), (0, 2), (2, 0), (1, 2), (2, 1), (2, 2), so that the last four have three neighbours. An axis with one point takes its slope from fixed values (0.3 ns per root ns along the data slew, 0.25 along the clock slew, with the sign of setup or hold). The first point of a table starts on the passing side, at 0.8 of the settled CLK to Q for setup and 0.2 for hold.
+- The second run is placed from the first run's push-out past the threshold and the slope of the neighbours' final brackets. The bracket then widens in doubling steps until one end passes and the other fails, and a run in which Q does not switch counts as a failing end.
+- Inside the bracket the search takes Illinois regula falsi on the push-out less its threshold. Two runs in a row that move the same end are followed by a bisection. Where the failing end has no push-out (Q did not switch, or the table is a cliff), it bisects.
+- It ends at a passing run whose push-out lies within 1 ps below the threshold, or within 1 ps of the next regula falsi point, or when the bracket is 1 ps wide. Where the failing end has no push-out it ends when the bracket is narrower than the guard of max(5 ps, 5%), and the guard is added to the passing end (design review R4).
+- A search has a cap of 16 runs and stops there with the table, the point and its bracket named (design review R11).
+
+On the two curves of design review R11 (tests/test_liberty.py), the search ends 0.2 to 2.3 ps on the passing side of the crossing, within its cap. On a curve whose push-out changes by 0.0125 ps per ps of offset it ends within 1 ps of push-out but 12 ps of offset from the crossing, which the tests list as a miss.
+
+Push-out above the threshold need not fall steadily either. At the fastest point, hold of DE falling with a held 0 passes from -120 to -80 ps, fails by 1 to 3 ps of push-out from -60 to -20 ps and passes again from 0 ps at the typical corner, and at the slow corner it passes from -180 to -120 ps, fails from -100 to 0 ps and passes from 20 ps. These figures come from a sweep in 20 ps steps with the new bench (`constraint_measure` of uptide_dfe_1 at each corner and level). A first run inside such a passing pocket ends at its crossing, which is why the first point starts on the passing side, where the search walks down to the largest crossing. The later points still start from the slew model, and a pocket there is not seen. The hazard stands on signoff/pending as `plan:characterisation:push_out_humps`, with a test of it listed as a miss.
+
+DE is searched with D at the other value from the one held, for a held 0 and a held 1, at every point, and the worse is written (second review, S2).
 
 ### Pulse width of RESET_B and SET_B
 
@@ -34,7 +50,7 @@ No cell with RESET_B or SET_B is drawn yet. When one is, the width of its asynch
 
 The characteriser also writes the value of each held level at every DE point to build/lib/select_levels.csv, beside runs.csv, so the gap between the levels can be read. Each row gives the cell, corner, pin, kind (setup or hold), edge of the pin (rise or fall), data slew and clock slew in ns, the held level, its value in ns and a written flag. The flag is 1 where the level's value went into the Liberty file, which is on both rows of a point where the levels are equal. A level without a value stops the run rather than leaving the other level to be written. The D tables are searched at one level and have no rows.
 
-We ran the four DE tables at both corners on uptide_dfe_1 alone, with the characteriser of the commit that adds select_levels.csv (before it was committed, on top of c1d257d). The run called the characteriser's own `task` and `write_levels`, with 2 workers:
+We ran the four DE tables at both corners on uptide_dfe_1 alone, with the characteriser of the commit that adds select_levels.csv (before it was committed, on top of c1d257d), whose search and benches have since been replaced. The run called that characteriser's own `task` and `write_levels`, with 2 workers:
 
 ```
 .venv/bin/python -c "
@@ -69,42 +85,115 @@ The levels differ by 18 to 150 ps at the fastest point and by 113 to 387 ps at t
 
 ## Time step
 
-The largest time step is 5 ps in the delay table and 10 ps in the constraint and pulse runs, whose pass test compares delays 5% apart. At the fastest point (0.0186 ns, 0.001 pF), `Flop.clock_to_q` gave these figures (ps) at each step:
+The largest time step is 5 ps in the delay table and 10 ps in the constraint and pulse runs, whose pass test compares delays 5% apart. We repeated the step study on the short benches, on uptide_dfe_1 at both corners, with a script kept outside the repository (it built each bench with `bench_for` of uptide/liberty/__main__.py, gave every step its own ngspice process and set the step by patching `STEP` and the copies of `CONSTRAINT_STEP`). It ran on the benches committed here, with the search's cap still at 12 runs.
 
-| corner | step | Q rise delay | Q fall delay | Q rise slew | Q fall slew |
+At the fastest delay point (0.0186 ns, 0.001 pF), `clock_to_q` gave these figures (ps):
+
+| corner | step | Q rise delay | Q fall delay | Q rise slew | Q fall slew | CPU per run |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 10 ps | 329.64 | 304.68 | 25.87 | 24.74 | 0.38 s |
+| typ_1p20V_25C | 5 ps | 329.79 | 304.99 | 24.63 | 23.73 | 0.90 s |
+| typ_1p20V_25C | 2 ps | 329.84 | 305.08 | 24.31 | 23.45 | 1.93 s |
+| slow_1p08V_125C | 10 ps | 539.97 | 495.83 | 39.77 | 38.93 | 0.40 s |
+| slow_1p08V_125C | 5 ps | 540.25 | 496.24 | 39.24 | 38.13 | 0.76 s |
+| slow_1p08V_125C | 2 ps | 540.35 | 496.37 | 39.03 | 37.94 | 1.98 s |
+
+At 5 ps every figure lies within 0.3 ps of the 2 ps one except the typical rise slew, which is 0.32 ps (1.3%) high. At 10 ps the slews are up to 1.6 ps high. A 1 ps run passes in this bench and lies within 0.06 ps of the 2 ps figures.
+
+The settled CLK to Q sets the push-out limit of every constraint (ps):
+
+| corner | step | Q rise, 18.6 ps CLK | Q fall, 18.6 ps CLK | Q rise, 2507 ps CLK | Q fall, 2507 ps CLK |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 10 ps | 329.38 | 304.69 | 25.91 | 24.74 |
-| typ_1p20V_25C | 5 ps | 329.52 | 304.99 | 24.59 | 23.73 |
-| typ_1p20V_25C | 2 ps | 329.59 | 305.08 | 24.31 | 23.45 |
-| slow_1p08V_125C | 10 ps | 539.73 | 495.85 | 39.71 | 38.93 |
-| slow_1p08V_125C | 5 ps | 540.01 | 496.26 | 39.26 | 38.13 |
-| slow_1p08V_125C | 2 ps | 540.12 | 496.38 | 39.03 | 37.94 |
+| typ_1p20V_25C | 2 ps | 323.91 | 299.26 | 781.28 | 768.81 |
+| typ_1p20V_25C | 5 ps | 323.87 | 299.18 | 781.32 | 768.84 |
+| typ_1p20V_25C | 10 ps | 323.73 | 298.86 | 781.63 | 768.91 |
+| typ_1p20V_25C | 20 ps | 323.38 | 297.70 | 781.65 | 770.30 |
+| slow_1p08V_125C | 2 ps | 530.93 | 487.11 | 1177.00 | 1141.49 |
+| slow_1p08V_125C | 5 ps | 530.82 | 486.99 | 1177.03 | 1141.49 |
+| slow_1p08V_125C | 10 ps | 530.56 | 486.56 | 1177.09 | 1141.61 |
+| slow_1p08V_125C | 20 ps | 530.05 | 485.93 | 1177.35 | 1141.71 |
 
-The 5 ps figures lie within 0.3 ps of the 2 ps ones at both corners, where 10 ps is off by up to 1.6 ps in the slew. A 1 ps run stopped with a time step too small at a PWL corner, so 2 ps is the converged reference.
+At 10 ps it lies within 0.55 ps of 2 ps, against a push-out allowance of 15 to 59 ps, and at 20 ps it moves by up to 1.56 ps. At 1 ps the two runs with the fast clock stalled at their stop time at each corner and passed on the repeat in a fresh process, so 2 ps is the converged reference.
+
+Each search was then run once more at its 2 ps limit, and the excess of CLK to Q over its limit read at each step (ps):
+
+| corner | step | setup of D rising, 18.6 ps slews | hold of D falling, 18.6 ps slews | setup of D rising, 2507 ps slews |
+|---|---|---|---|---|
+| typ_1p20V_25C | 2 ps | -0.95 | -0.94 | -1.51 |
+| typ_1p20V_25C | 5 ps | -0.95 | -0.95 | -1.39 |
+| typ_1p20V_25C | 10 ps | -1.02 | -0.90 | -1.37 |
+| typ_1p20V_25C | 20 ps | -1.17 | -0.38 | 0.41 |
+| slow_1p08V_125C | 2 ps | -0.55 | -0.02 | -3.05 |
+| slow_1p08V_125C | 5 ps | -0.54 | 0.01 | -2.95 |
+| slow_1p08V_125C | 10 ps | -0.64 | -0.02 | -2.84 |
+| slow_1p08V_125C | 20 ps | -0.84 | 0.03 | -2.43 |
+
+At 5 ps and 10 ps the excess lies within 0.21 ps of the 2 ps one in every case. At 20 ps it is off by up to 1.92 ps and no longer smooth in the offset, and the slow hold search reached its cap of 12 runs. A constraint run took 0.29 to 0.35 s of CPU at 10 ps and 0.17 s at 20 ps, so we keep 10 ps for the constraint and pulse runs and 5 ps for the delay table.
 
 Every PWL corner lies on a 1 ps grid and every stop time on a whole 0.1 ns, since a corner within rounding of the stop time stalled ngspice. A run that still stalls is repeated once in a fresh process, which counts as a second transient.
 
 ## Run count
 
-The characteriser counts the transients it starts and writes them per cell and corner to build/lib/runs.csv. The plan's average is 450 per cell and corner, and its budget 25 min on 2 cores. The run that wrote the committed files (`python -m uptide.liberty --workers 8`, both corners at once) gave:
+The characteriser counts the transients it starts and writes, per cell and corner, the transients, the searches, the transients started by searches, the runs per search and the CPU (its own and that of the ngspice processes it waited for) to build/lib/runs.csv. .ci/run prints the file after the stage.
 
-| corner | transients |
-|---|---|
-| typ_1p20V_25C | 1881 |
-| slow_1p08V_125C | 1893 |
+The table list of a cell predicts its count (design review R12). uptide_dfe_1 has 57 fixed runs (CLK to Q 49, settled CLK to Q 6, pin capacitance and leakage 2) and 114 searches (D 36, DE 72 for its two held levels, CLK pulse width 6), so at 3 runs per search it needs 399 transients a corner. The run that wrote the committed files (`python -m uptide.liberty --out build/lib`, both corners at once with 8 workers and nothing else of ours running) gave:
 
-It took 537 s of wall time and 57 min of user CPU on 8 workers. In .ci/run on a fresh clone the same stage took 3792 s of CPU, 31.6 min on 2 cores, over the budget. At commit 711068e, with the register block's flow running beside it, it took 7159 s for the same 3774 transients, about 1.9 s each on 8 workers, where the width table alone on one worker took 51 s of CPU for 44 transients (1.2 s each) on the same machine. Most of the count is in the constraint tables, where the 4-run search from the neighbouring point rarely brackets the limit and falls back to a first-point search of 12 runs, and DE doubles every search for its two held levels. That search is the next lever, and the overrun stands on signoff/pending.
+| corner | predicted at 3 runs per search | transients | runs per search | CPU | CPU per transient |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 399 | 579 | 4.58 | 311 s | 0.54 s |
+| slow_1p08V_125C | 399 | 632 | 5.04 | 368 s | 0.58 s |
+
+It took 114 s of wall time. The characteriser of 84874a9 started 1881 and 1893 transients for the same tables, at about 1.05 s each. The count per table was:
+
+| table | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| settled CLK to Q | 6 | 6 |
+| CLK to Q, 7 jobs | 49 | 49 |
+| pins and leakage | 2 | 2 |
+| setup of D rising, falling | 34, 40 | 49, 35 |
+| hold of D rising, falling | 36, 52 | 44, 63 |
+| setup of DE rising, falling | 90, 73 | 86, 77 |
+| hold of DE rising, falling | 79, 103 | 88, 115 |
+| CLK pulse width high, low | 8, 7 | 9, 9 |
+
+The interior points with three neighbours take about 3 runs. The first point of each table and the points that extend an axis take 5 to 7, because the fixed slopes and the root model place their first run 10 to 60 ps from the limit, and the push-out curves are too convex near their crossing for one secant step from a wide bracket. The pulse widths at the two slower slews are set by the narrowest pulse that the clock ramps can form, and each needs one run. Neither the runs per search nor the CPU per transient meets the budget, and both stand on signoff/pending.
+
+## Differences from 84874a9
+
+The constraint tables of 84874a9 came from a 12-run bisection on the older benches, each point with its own settled delay. The largest difference of each table from those values, at the point where it lies, is:
+
+| table | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| setup of D rising | +1.3 ps | -3.1 ps |
+| setup of D falling | +1.2 ps | +4.6 ps |
+| hold of D rising | +0.9 ps | +34.2 ps |
+| hold of D falling | +37.6 ps | +1.2 ps |
+| setup of DE rising | -2.2 ps | -2.7 ps |
+| setup of DE falling | +20.5 ps | +20.0 ps |
+| hold of DE rising | +6.0 ps | +15.9 ps |
+| hold of DE falling | +118.1 ps | +270.8 ps |
+| CLK pulse width high | +110.1 ps | +110.1 ps |
+| CLK pulse width low | +110.1 ps | +110.1 ps |
+
+The entries more than max(3 ps, 3%) away, and their reasons:
+
+- Hold of D falling (typical) at the slowest data slew and fastest clock slew (+37.6 ps, and +23.7 ps at both slews slowest), and hold of D rising (slow) at the same point (+34.2 ps). The search met a run in which Q did not switch next to a passing run and ended there as a cliff, so the passing end got the guard of 5% (33 ps at -660 ps). The new value is the larger, so it is the safer.
+- Setup of DE falling and hold of DE rising, both cliffs where Q must not move (+3 to +20 ps, all within one guard). Both characterisers write the passing end of a bracket narrower than the guard plus the guard, so the two may differ by up to one guard.
+- Hold of DE falling, where the held 0 is the worse level, at 3 points of the typical table and 6 of the slow one, all at a data slew of 0.51636 ns or less (up to +118 ps typical and +271 ps slow). Its push-out stays within a few ps of the threshold over hundreds of ps of offset and crosses it more than once (section Constraints). The bisection of 84874a9 ended at a lower crossing. The new search starts its first point on the passing side and ends at the largest crossing found, which is the larger value.
+- CLK pulse width at the two slower slews (up to +110 ps) and at the fastest (low pulse, +6.3 ps, 4%). At the slower slews the width is the narrowest pulse that the ramps form plus the guard, and the passing end of the final bracket now lies higher within the guard. At the fastest slew both are cliffs, one guard apart at most.
+
+The delay and slew tables agree with 84874a9 within 0.3 ps at both corners. The internal energy of Q moved by up to 18 fJ at the typical corner and 105 fJ at the slow corner, at the slowest clock slew, because its window now starts at the start of the measured clock ramp and ends once the ramp is over, where it started a whole ramp before the edge and could end inside the ramp. The slow corner's rise energy there was -82 fJ at 84874a9 and is +23 fJ now.
 
 ## Results
 
-At the kit's reference point (CLK slew 96.6 ps, load 23.4 fF, constraints with both slews at 96.6 ps, read from the tables by linear interpolation between grid points), typical corner, beside the kit's sg13g2_dfrbpq_1 from its own Liberty file:
+At the kit's reference point (CLK slew 96.6 ps, load 23.4 fF, constraints with both slews at 96.6 ps, read from the committed tables by linear interpolation between grid points), typical corner, beside the kit's sg13g2_dfrbpq_1 from its own Liberty file:
 
 | figure | uptide_dfe_1 | sg13g2_dfrbpq_1 |
 |---|---|---|
 | CLK to Q, Q rising | 437 ps | 260 ps |
 | CLK to Q, Q falling | 406 ps | 247 ps |
 | setup of D rising | 174 ps | 126 ps |
-| setup of D falling | 261 ps | 121 ps |
+| setup of D falling | 260 ps | 121 ps |
 | hold of D rising | -82 ps | -72 ps |
 | hold of D falling | -181 ps | -43 ps |
 
