@@ -78,7 +78,7 @@ Findings R1 to R9 come from *Design review of the plan*, and R10 to R14 from its
      - The CPU budget did not follow from the measured cost of a transient. At that cost the plan's 450 transients take nearly twice the CPU it stated, and by the review's count the first release at both corners needs 11,700 to 14,200 s of CPU with the block flow, the sign-off and the faults, against 7,200 s.
      - high
      - A transient must cost 0.4 s of CPU on average, through short settling gaps and fast edges where a run only sets up a state, and the budget table is counted from that rate and the counts of R12. It comes to about 7,000 s, which leaves the 2-core case little margin, so the next release needs 8 cores or fewer runs.
-     - .ci/run prints the CPU of each stage and the estimate for a 2-core machine, and after the characterisation stage it prints build/lib/runs.csv, which gives the CPU of each cell and corner. The overrun stands as ``plan:budget:characterisation`` and ``plan:budget:ci``.
+     - .ci/run prints the CPU of each stage and the estimate for a 2-core machine, and after the characterisation stage it prints build/lib/runs.csv, which gives the CPU of each cell and corner. In .ci/run at 9067579 the whole run took 2214.6 s of CPU, 18.5 min on 2 cores, and the characterisation stage 0.71 s of CPU a transient, which stands as ``plan:budget:characterisation``.
    * - R14
      - The kit reference check of the sign-off takes its median over delays and slews only. At case A of R11, a setup limit written where the value is lost instead of at 5% push-out leaves the median unchanged, and the arcs check accepts either value at that point.
      - low

@@ -51,3 +51,8 @@ def test_unknown_model_fails():
 def test_nets_that_differ_only_in_case_fail():
     with pytest.raises(NetlistError, match="case_clash.cdl: nets A and a differ only in case"):
         read_cdl(CASES / "case_clash.cdl")
+
+
+def test_subcircuit_without_a_name_fails_with_its_line():
+    with pytest.raises(NetlistError, match="nameless.cdl:2: .SUBCKT without a name"):
+        read_cdl(CASES / "nameless.cdl")

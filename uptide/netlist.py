@@ -85,6 +85,8 @@ def read_cdl(path):
         if head == ".SUBCKT":
             if cell:
                 raise NetlistError(f"{where}: one subcircuit per file")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .SUBCKT without a name")
             cell = Cell(words[1], words[2:])
         elif head == ".ENDS":
             if not cell:

@@ -143,7 +143,7 @@ The table list of a cell predicts its count (design review R12). uptide_dfe_1 ha
 | typ_1p20V_25C | 399 | 579 | 4.58 | 311 s | 0.54 s |
 | slow_1p08V_125C | 399 | 632 | 5.04 | 368 s | 0.58 s |
 
-It took 114 s of wall time. The characteriser of 84874a9 started 1881 and 1893 transients for the same tables, at about 1.05 s each. The count per table was:
+It took 114 s of wall time. In .ci/run at 9067579 on a fresh clone, with the register block's flow beside it, the same stage started the same 1211 transients and took 854.6 s of CPU (0.71 s a transient) and 150 s of wall time, and the whole run 2214.6 s of CPU, 18.5 min on 2 cores. The characteriser of 84874a9 started 1881 and 1893 transients for the same tables, at about 1.05 s each. The count per table was:
 
 | table | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
@@ -156,7 +156,7 @@ It took 114 s of wall time. The characteriser of 84874a9 started 1881 and 1893 t
 | hold of DE rising, falling | 79, 103 | 88, 115 |
 | CLK pulse width high, low | 8, 7 | 9, 9 |
 
-The interior points with three neighbours take about 3 runs. The first point of each table and the points that extend an axis take 5 to 7, because the fixed slopes and the root model place their first run 10 to 60 ps from the limit, and the push-out curves are too convex near their crossing for one secant step from a wide bracket. The pulse widths at the two slower slews are set by the narrowest pulse that the clock ramps can form, and each needs one run. Neither the runs per search nor the CPU per transient meets the budget, and both stand on signoff/pending.
+Over the 16 constraint tables of both corners, the points with three neighbours took 3.5 to 4.2 runs on average, the points that extend an axis 4.3 to 6.0, and the first point of each table 8.4, since it starts on the passing side. The most that one search took was 14 runs, against its cap of 16. The fixed slopes and the root model place the first run of an axis point tens of ps from the limit, and the push-out curves are too convex near their crossing for one secant step from a wide bracket. The pulse widths at the two slower slews are set by the narrowest pulse that the clock ramps can form, and each needs one run. Neither the runs per search nor the CPU per transient meets the budget, and both stand on signoff/pending.
 
 ## Differences from 84874a9
 
