@@ -8,10 +8,11 @@ CELLS = $(shell $(PYTHON) -c 'from uptide.cells import CELLS; print(*CELLS)')
 
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_CORES ?= 2
+KIT_REFERENCE := sg13g2_dfrbpq_1
 BLOCK_RUN := build/block
 BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/uptide_regs/base
 
-.PHONY: all venv gds lef extract lib verilog kitcheck pinaccess block block-flow block-drc test signoff check clean have-cells
+.PHONY: all venv gds lef extract lib composite verilog kitcheck pinaccess block block-flow block-drc test signoff check clean have-cells
 
 all: extract
 
@@ -36,12 +37,21 @@ lef: gds
 	  test -f build/lef/$$cell.lef || { echo "build/lef/$$cell.lef was not written"; exit 1; }; \
 	done
 
+# The kit flop is extracted the same way, for the side-by-side bench
 extract: gds lef
-	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_REFERENCE)
 
 # Liberty goes to build/lib; the committed lib/ files are compared with it as rebuilt views
 lib: extract
 	$(PYTHON) -m uptide.liberty --out build/lib
+
+# Setup plus CLK to Q through D beside the kit's mux2_1 into dfrbpq_1, from the committed Liberty
+composite: have-cells
+	@for corner in $$($(PYTHON) -c 'from uptide.liberty.spice import corners; print(*(c.name for c in corners()))'); do \
+	  for cell in $(CELLS); do \
+	    echo "$$cell at $$corner:"; $(PYTHON) -m uptide.composite --cell $$cell --corner $$corner || exit 1; \
+	  done; \
+	done
 
 # The Verilog timing comes from the committed typical Liberty
 verilog: have-cells
