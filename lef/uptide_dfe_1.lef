@@ -13,10 +13,10 @@ MACRO uptide_dfe_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1378 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.208 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.77 1.245 5.4 1.455 ;
+        RECT 4.77 1.61 5.4 1.82 ;
     END
   END CLK
   PIN D
@@ -26,7 +26,7 @@ MACRO uptide_dfe_1
       ANTENNAGATEAREA 0.1092 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.3 1.245 2.93 1.455 ;
+        RECT 2.3 2.34 2.93 2.55 ;
     END
   END D
   PIN DE
@@ -36,7 +36,7 @@ MACRO uptide_dfe_1
       ANTENNAGATEAREA 0.2184 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.375 2.34 3.005 2.55 ;
+        RECT 2.375 1.61 3.005 1.82 ;
     END
   END DE
   PIN Q
@@ -82,72 +82,76 @@ MACRO uptide_dfe_1
       RECT 6.26 0.42 6.58 0.71 ;
       RECT 7.79 0.42 8.11 0.71 ;
       RECT 8.81 0.42 9.13 0.71 ;
-      RECT 10.34 0.42 10.66 0.71 ;
       RECT 10.85 0.42 11.17 0.71 ;
       RECT 11.36 0.42 11.68 0.71 ;
+      RECT 12.89 0.42 13.21 0.71 ;
       RECT 13.99 0.5 14.15 2 ;
       RECT 1.405 0.55 1.665 0.71 ;
       RECT 8.33 0.55 8.59 0.71 ;
-      RECT 12.92 0.55 13.18 0.71 ;
+      RECT 10.37 0.55 10.63 0.71 ;
       RECT 1.455 0.71 1.735 0.88 ;
       RECT 8.38 0.71 8.54 0.905 ;
-      RECT 12.97 0.71 13.13 2.73 ;
+      RECT 10.42 0.71 10.58 0.905 ;
       RECT 1.455 0.88 1.935 1.065 ;
+      RECT 9.845 0.88 10.135 0.905 ;
       RECT 7.105 0.905 8.54 1.065 ;
+      RECT 9.845 0.905 13.725 1.065 ;
       RECT 1.645 1.065 1.935 1.09 ;
       RECT 7.105 1.065 7.265 1.175 ;
+      RECT 9.845 1.065 10.135 1.09 ;
+      RECT 11.695 1.065 11.855 1.27 ;
+      RECT 13.565 1.065 13.725 1.635 ;
       RECT 7.01 1.175 7.265 1.245 ;
+      RECT 0.625 1.245 0.915 1.27 ;
+      RECT 1.135 1.245 1.425 1.27 ;
       RECT 6.275 1.245 6.565 1.27 ;
       RECT 6.785 1.245 7.265 1.27 ;
       RECT 8.825 1.245 9.115 1.27 ;
       RECT 9.335 1.245 9.625 1.27 ;
       RECT 10.865 1.245 11.155 1.27 ;
-      RECT 1.915 1.27 2.3 1.43 ;
-      RECT 4.385 1.27 4.77 1.43 ;
+      RECT 0.625 1.27 5.97 1.43 ;
       RECT 6.275 1.27 7.265 1.43 ;
       RECT 7.565 1.27 11.155 1.43 ;
+      RECT 11.645 1.27 11.905 1.43 ;
+      RECT 0.625 1.43 0.915 1.455 ;
+      RECT 1.135 1.43 1.425 1.455 ;
+      RECT 5.81 1.43 5.97 1.635 ;
       RECT 6.275 1.43 6.565 1.455 ;
       RECT 6.785 1.43 7.075 1.455 ;
       RECT 8.825 1.43 9.115 1.455 ;
       RECT 9.335 1.43 9.625 1.455 ;
       RECT 10.865 1.43 11.155 1.455 ;
-      RECT 3.605 1.61 3.895 1.635 ;
-      RECT 4.115 1.61 4.405 1.635 ;
+      RECT 7.295 1.61 7.585 1.635 ;
+      RECT 7.805 1.61 8.095 1.635 ;
       RECT 11.375 1.61 11.665 1.635 ;
       RECT 11.885 1.61 12.175 1.635 ;
-      RECT 0.385 1.635 3.895 1.795 ;
-      RECT 4.115 1.635 9.865 1.795 ;
-      RECT 10.115 1.635 12.755 1.795 ;
+      RECT 0.895 1.635 2.375 1.795 ;
+      RECT 3.005 1.635 3.625 1.795 ;
+      RECT 4.385 1.635 4.77 1.795 ;
+      RECT 5.81 1.635 6.805 1.795 ;
+      RECT 7.295 1.635 9.355 1.795 ;
+      RECT 10.115 1.635 12.925 1.795 ;
       RECT 13.515 1.635 13.775 1.795 ;
-      RECT 3.605 1.795 3.895 1.82 ;
-      RECT 4.115 1.795 4.405 1.82 ;
+      RECT 7.295 1.795 7.585 1.82 ;
+      RECT 7.805 1.795 8.095 1.82 ;
       RECT 11.375 1.795 11.665 1.82 ;
       RECT 11.885 1.795 12.175 1.82 ;
-      RECT 13.565 1.795 13.725 2.73 ;
-      RECT 0.625 1.975 0.915 2 ;
-      RECT 1.135 1.975 1.425 2 ;
-      RECT 7.295 1.975 7.585 2 ;
-      RECT 7.805 1.975 8.095 2 ;
-      RECT 9.845 1.975 10.135 2 ;
-      RECT 10.355 1.975 10.645 2 ;
-      RECT 0.625 2 6.805 2.16 ;
-      RECT 7.295 2 9.355 2.16 ;
-      RECT 9.845 2 11.905 2.16 ;
+      RECT 3.605 1.975 3.895 2 ;
+      RECT 4.115 1.975 4.405 2 ;
+      RECT 0.385 2 3.895 2.16 ;
+      RECT 4.115 2 9.865 2.16 ;
       RECT 13.99 2 14.305 2.705 ;
-      RECT 0.625 2.16 0.915 2.185 ;
-      RECT 1.135 2.16 1.425 2.185 ;
-      RECT 7.295 2.16 7.585 2.185 ;
-      RECT 7.805 2.16 8.095 2.185 ;
-      RECT 9.845 2.16 10.135 2.185 ;
-      RECT 10.355 2.16 10.645 2.185 ;
+      RECT 3.605 2.16 3.895 2.185 ;
+      RECT 4.115 2.16 4.405 2.185 ;
       RECT 5.765 2.34 6.055 2.365 ;
-      RECT 0.895 2.365 2.375 2.525 ;
-      RECT 3.005 2.365 3.625 2.525 ;
+      RECT 12.905 2.34 13.195 2.55 ;
+      RECT 1.915 2.365 2.3 2.525 ;
       RECT 5.765 2.365 10.885 2.525 ;
       RECT 5.765 2.525 6.055 2.55 ;
+      RECT 12.95 2.55 13.11 2.73 ;
       RECT 0.115 2.705 0.405 2.73 ;
       RECT 13.99 2.705 14.145 2.915 ;
-      RECT 0.115 2.73 13.725 2.89 ;
+      RECT 0.115 2.73 13.11 2.89 ;
       RECT 0.115 2.89 0.405 2.915 ;
       RECT 0.69 2.89 0.85 3.07 ;
       RECT 12.46 2.89 12.62 3.07 ;
@@ -172,23 +176,23 @@ MACRO uptide_dfe_1
       RECT 13.175 3.07 13.435 3.56 ;
     LAYER Metal2 ;
       RECT 0.16 0.42 0.36 2.955 ;
-      RECT 0.67 0.42 0.87 2.225 ;
+      RECT 0.67 0.42 0.87 1.495 ;
       RECT 3.65 0.42 3.85 3.36 ;
       RECT 4.16 0.42 4.36 3.36 ;
       RECT 5.81 0.42 6.01 3.36 ;
       RECT 6.32 0.42 6.52 1.495 ;
-      RECT 7.85 0.42 8.05 2.225 ;
+      RECT 7.85 0.42 8.05 1.86 ;
       RECT 8.87 0.42 9.07 1.495 ;
-      RECT 10.4 0.42 10.6 2.225 ;
       RECT 10.91 0.42 11.11 1.495 ;
       RECT 11.42 0.42 11.62 1.86 ;
+      RECT 12.95 0.42 13.15 2.59 ;
       RECT 1.69 0.84 1.89 3.36 ;
+      RECT 9.89 0.84 10.09 3.36 ;
+      RECT 1.18 1.205 1.38 3.36 ;
       RECT 6.83 1.205 7.03 3.36 ;
       RECT 9.38 1.205 9.58 3.36 ;
+      RECT 7.34 1.57 7.54 3.36 ;
       RECT 11.93 1.57 12.13 3.36 ;
-      RECT 1.18 1.935 1.38 3.36 ;
-      RECT 7.34 1.935 7.54 3.36 ;
-      RECT 9.89 1.935 10.09 3.36 ;
   END
 END uptide_dfe_1
 

@@ -99,3 +99,64 @@ def test_thirty_percent_limit_on_either_side(predicted, inside):
 def test_non_positive_ngspice_delay_fails():
     with pytest.raises(SizingError, match="not positive"):
         compare(100.0, 0.0)
+
+
+# SIZING
+
+def test_sizing_keeps_the_pin_limit_and_the_bounds():
+    from uptide.sizing import CLOCK_DEVICES, clock_path, gate_width, size_path, with_widths
+    cell = read_cdl(CDL)
+    bounds = {device.name: 0.96 if device.kind == "n" else 1.24 for device in cell.devices}
+    bounds["MP_CLKN"] = 0.9
+    widths, delay = size_path(cell, clock_path, CLOCK_DEVICES, UNIT, bounds, "CLK", 1.5)
+    sized = with_widths(cell, widths)
+    assert gate_width(sized, "CLK") <= 1.5 + 1e-9
+    assert all(0.42 - 1e-9 <= width <= bounds[name] + 1e-9 for name, width in widths.items())
+    assert all(abs(width * 50 - round(width * 50)) < 1e-6 for width in widths.values())  # on the 0.02 um grid
+    start = {name: 0.42 for name in widths}
+    assert delay <= max(sum(row.d for row in evaluate(with_widths(cell, start), *clock_path(edge), UNIT))
+                        for edge in ("rise", "fall"))
+
+
+def test_sizing_a_path_without_room_for_its_pin_fails():
+    from uptide.sizing import CLOCK_DEVICES, clock_path, size_path
+    cell = read_cdl(CDL)
+    bounds = {device.name: 0.96 for device in cell.devices}
+    with pytest.raises(SizingError, match="more than 0.5 um of gate on CLK"):
+        size_path(cell, clock_path, CLOCK_DEVICES, UNIT, bounds, "CLK", 0.5)
+
+
+def test_one_stage_output_is_faster_than_three_at_the_same_widths():
+    from uptide.sizing import path_delay, restructured
+    cell = read_cdl(CDL)
+    assert path_delay(restructured(cell, "s"), clock_path, UNIT, output="s") < \
+        path_delay(restructured(cell, "b1"), clock_path, UNIT, output="b1")
+
+
+def test_output_from_another_node_fails():
+    from uptide.sizing import output_of, restructured
+    with pytest.raises(SizingError, match="Q is driven from m_n, neither s nor b1"):
+        output_of(restructured(read_cdl(CDL), "m_n"))
+
+
+def test_kit_pin_gates_add_every_device_on_the_pin(tmp_path):
+    from uptide.sizing import kit_pin_gates
+    (tmp_path / "kit.cdl").write_text(".SUBCKT kitflop Q CLK D VDD VSS\n"
+                                      "MN1 a CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n\n"
+                                      "MP1 a CLK VDD VDD sg13_lv_pmos m=2 w=0.5u l=130.00n\n"
+                                      "MN2 b D VSS VSS sg13_lv_nmos w=420.00n l=130.00n\n.ENDS\n")
+    assert kit_pin_gates(tmp_path / "kit.cdl", ("CLK", "D"), "kitflop") == pytest.approx({"CLK": 1.74, "D": 0.42})
+    with pytest.raises(SizingError, match="no gate on RESET_B"):
+        kit_pin_gates(tmp_path / "kit.cdl", ("CLK", "RESET_B"), "kitflop")
+    with pytest.raises(SizingError, match="no subcircuit nokit_flop"):
+        kit_pin_gates(tmp_path / "kit.cdl", ("CLK",), "nokit_flop")
+
+
+def test_widths_are_written_into_the_cdl_and_a_missing_device_fails(tmp_path):
+    from uptide.sizing import write_widths
+    target = tmp_path / "cell.cdl"
+    target.write_text(CDL.read_text())
+    write_widths(target, {"MN_Q": 0.8})
+    assert "MN_Q Q s VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1" in target.read_text()
+    with pytest.raises(SizingError, match="MN_NONE is not on exactly one line"):
+        write_widths(target, {"MN_NONE": 0.5})

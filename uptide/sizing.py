@@ -5,14 +5,18 @@ import re
 import shutil
 import subprocess
 import sys
+from copy import deepcopy
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from uptide.cells import recipe
+from uptide.devices import RowGeometry
 from uptide.kit import KitError, kit_root, stdcell_dir
 from uptide.liberty import spice
 from uptide.netlist import NetlistError, read_cdl
+from uptide.rules import kit_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "uptide_dfe_1"
@@ -152,8 +156,8 @@ def _inverter(label, node, edge, n, p, **extra):
     return Stage(label, node, edge, conducting, (n, p), inputs=(n, p), **extra)
 
 
-def clock_path(edge):
-    """CLK to Q for a rising or falling Q"""
+def clock_path(edge, output="s", load_ff=LOAD_FF):
+    """CLK to Q for a rising or falling Q, with Q driven from s or from b1"""
     flip = {"rise": "fall", "fall": "rise"}
     s_edge = flip[edge]
     stages = [_inverter("clkn inverter", "clkn", "fall", "MN_CLKN", "MP_CLKN")]
@@ -164,10 +168,35 @@ def clock_path(edge):
     else:
         stages.append(Stage("slave gate", "s", "rise", ("MP_MN", "MP_STG"), ("MN_STG", "MP_STG"),
                             inputs=("MP_STG",)))
-    stages.append(_inverter("s_n inverter", "s_n", flip[s_edge], "MN_SN", "MP_SN"))
-    stages.append(_inverter("b1 stage", "b1", s_edge, "MN_B1", "MP_B1"))
-    stages.append(_inverter("Q stage", "Q", edge, "MN_Q", "MP_Q", load_ff=LOAD_FF))
+    if output == "b1":
+        stages.append(_inverter("s_n inverter", "s_n", flip[s_edge], "MN_SN", "MP_SN"))
+        stages.append(_inverter("b1 stage", "b1", s_edge, "MN_B1", "MP_B1"))
+    elif output != "s":
+        raise SizingError(f"no output structure {output}")
+    stages.append(_inverter("Q stage", "Q", edge, "MN_Q", "MP_Q", load_ff=load_ff))
     return "CLK", stages
+
+
+def hold_path(edge):
+    """The mux's hold input from b1 to the master node m, with DE low and CLK low"""
+    flip = {"rise": "fall", "fall": "rise"}
+    x_edge = flip[edge]
+    mux = ("MN_MUXH",) if x_edge == "fall" else ("MP_MUXH",)
+    master = ("MN_MTG",) if edge == "fall" else ("MP_MTG",)
+    return "s_n", [
+        _inverter("b1 stage", "b1", x_edge, "MN_B1", "MP_B1", through=("x",)),
+        Stage("mux hold gate", "x", x_edge, mux, ("MN_MUXH", "MP_MUXH")),
+        _inverter("restoring inverter", "dm", edge, "MN_D", "MP_D", through=("m",)),
+        Stage("master gate", "m", edge, master, ("MN_MTG", "MP_MTG")),
+    ]
+
+
+def output_of(cell):
+    """The node that drives Q: s for one stage after the slave, b1 for three."""
+    gate = cell.device("MN_Q").gate
+    if gate not in ("s", "b1") or cell.device("MP_Q").gate != gate:
+        raise SizingError(f"{cell.name}: Q is driven from {gate}, neither s nor b1")
+    return gate
 
 
 def data_path(edge):
@@ -249,6 +278,161 @@ def compare(predicted, simulated, limit=LIMIT):
         raise SizingError(f"ngspice delay {simulated} is not positive")
     error = (predicted - simulated) / simulated
     return error, abs(error) <= limit
+
+
+# SIZING
+
+GRID_UM = 0.02
+LEAST_UM = 0.42  # the least width in the kit's flops
+# Each entry is sized as one: the devices of a tuple keep the width ratios given, with the
+# P side of an inverter at the kit inverter's ratio. The clock inverters carry only one edge
+# each on the CLK to Q path, so without the tie the other edge would shrink to the least width.
+KIT_RATIO = "kit"
+CLOCK_DEVICES = ((("MN_CLKN", 1.0), ("MP_CLKN", KIT_RATIO)), (("MN_CLKP", 1.0), ("MP_CLKP", KIT_RATIO)),
+                 (("MN_MN", 1.0),), (("MP_MN", 1.0),), (("MN_STG", 1.0),), (("MP_STG", 1.0),))
+DATA_DEVICES = ((("MN_DN", 1.0), ("MP_DN", 1.0)), (("MN_MUXD", 1.0),), (("MP_MUXD", 1.0),),
+                (("MN_D", 1.0),), (("MP_D", 1.0),), (("MN_MTG", 1.0),), (("MP_MTG", 1.0),))
+HOLD_DEVICES = ((("MN_B1", 1.0),), (("MP_B1", 1.0),))
+KIT_FLOP = "sg13g2_dfrbpq_1"
+SIZING_LOAD_FF = 23.4  # the kit's reference load
+OUTPUTS = ("b1", "s")  # Q three stages after the slave node (from b1), or one (from s)
+
+
+def with_widths(cell, widths):
+    """A copy of the cell with the given widths in um."""
+    copy = deepcopy(cell)
+    for device in copy.devices:
+        if device.name in widths:
+            device.width = round(widths[device.name] * 1000)
+    return copy
+
+
+def gate_width(cell, net):
+    return sum(_width(device) for device in cell.devices if device.gate == net)
+
+
+def path_delay(cell, builder, unit, **options):
+    """The worse edge of a path, in tau."""
+    return max(sum(row.d for row in evaluate(cell, *builder(edge, **options), unit)) for edge in ("rise", "fall"))
+
+
+def size_path(cell, builder, groups, unit, bounds, pin=None, limit=None, sweeps=40, **options):
+    """Widths on the rows' grid for the least worse-edge delay of one path, which in the
+    stage model is equal stage effort where no bound holds. Each group in turn takes its
+    best width, the gate on `pin` at most `limit` um, until a sweep moves nothing."""
+    groups = [tuple((name, unit.wp / unit.wn if ratio == KIT_RATIO else ratio) for name, ratio in group)
+              for group in groups]
+
+    def widths_of(group, width):
+        # a device past its bound stays at it while the others of its group grow
+        return {name: min(round(round(width * ratio / GRID_UM) * GRID_UM, 3), bounds[name]) for name, ratio in group}
+
+    def fits(trial):
+        sized = with_widths(cell, trial)
+        return sized if not pin or gate_width(sized, pin) <= limit + 1e-9 else None
+
+    def descend(widths):
+        best = path_delay(with_widths(cell, widths), builder, unit, **options)
+        for _ in range(sweeps):
+            moved = False
+            for group in groups:
+                top = max(bounds[name] / ratio for name, ratio in group)
+                for step in range(int(round((top - LEAST_UM) / GRID_UM)) + 1):
+                    trial = dict(widths, **widths_of(group, LEAST_UM + step * GRID_UM))
+                    sized = fits(trial)
+                    if sized is None:
+                        continue
+                    delay = path_delay(sized, builder, unit, **options)
+                    if delay < best - 1e-9:
+                        best, widths, moved = delay, trial, True
+            if not moved:
+                return widths, best
+        raise SizingError(f"{builder.__name__}: widths still move after {sweeps} sweeps")
+
+    # from the least widths and from the widest that fit, and the better end is taken
+    ends = []
+    for start in (LEAST_UM, max(bounds.values())):
+        widths = {}
+        for group in groups:
+            widths.update(widths_of(group, start))
+        while not fits(widths) and start > LEAST_UM:
+            start = round(start - GRID_UM, 3)
+            widths = {}
+            for group in groups:
+                widths.update(widths_of(group, start))
+        if not fits(widths):
+            raise SizingError(f"{builder.__name__}: the least widths put more than {limit} um of gate on {pin}")
+        ends.append(descend(widths))
+    return min(ends, key=lambda end: end[1])
+
+
+def kit_pin_gates(path, pins, cell=KIT_FLOP):
+    """um of gate on each pin of the kit flop, from the kit's CDL."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise SizingError(f"{path}: not found") from None
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise SizingError(f"{path}: no subcircuit {cell}")
+    gates = {pin: 0.0 for pin in pins}
+    for line in match.group(1).splitlines()[1:]:
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("M") or words[2] not in gates:
+            continue
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            gates[words[2]] += spice_number(params["w"]) * 1e6 * int(params.get("m", "1"))
+        except (KeyError, ValueError):
+            raise SizingError(f"{path}: cannot read the width in {line.strip()!r}") from None
+    missing = [pin for pin, width in gates.items() if not width]
+    if missing:
+        raise SizingError(f"{path}: no gate on {', '.join(missing)} of {cell}")
+    return gates
+
+
+@dataclass
+class Sized:
+    output: str
+    widths: dict  # um, every device the sizing set
+    delays: dict  # path family: worse-edge delay in tau
+    cell: object
+
+
+def size_cell(cell, unit, bounds, limits, output):
+    """Clock path first, then D to the master at the master's new load, then the hold input."""
+    widths = {"MN_Q": unit.wn, "MP_Q": unit.wp}  # the drive: the kit's sg13g2_inv_1
+    sized = with_widths(cell, widths)
+    delays = {}
+    found, delays["clock"] = size_path(sized, clock_path, CLOCK_DEVICES, unit, bounds, "CLK", limits["CLK"],
+                                       output=output, load_ff=SIZING_LOAD_FF)
+    widths.update(found)
+    sized = with_widths(cell, widths)
+    found, delays["data"] = size_path(sized, data_path, DATA_DEVICES, unit, bounds, "D", limits["D"])
+    widths.update(found)
+    sized = with_widths(cell, widths)
+    found, delays["hold"] = size_path(sized, hold_path, HOLD_DEVICES, unit, bounds)
+    widths.update(found)
+    return Sized(output, widths, delays, with_widths(cell, widths))
+
+
+def restructured(cell, output):
+    """The cell with Q driven from `output` (s or b1)."""
+    copy = deepcopy(cell)
+    for name in ("MN_Q", "MP_Q"):
+        copy.device(name).gate = output
+    return copy
+
+
+def write_widths(path, widths):
+    """Set the w= of the named devices in a CDL, keeping every other character."""
+    text = Path(path).read_text()
+    for name, width in widths.items():
+        text, count = re.subn(rf"^({name} .*?\bw=)[0-9.]+u", lambda match: f"{match.group(1)}{width:g}u", text,
+                              flags=re.M)
+        if count != 1:
+            raise SizingError(f"{path}: {name} is not on exactly one line")
+    Path(path).write_text(text)
 
 
 # EXTRACTED NETLIST
@@ -429,6 +613,10 @@ class Study:
     crossings: dict  # measure name -> time in ps
     version: str
     hashes: dict
+    sized: dict  # output structure -> Sized, by logical effort
+    chosen: Sized  # the committed schematic in the same model
+    limits: dict  # um of gate on CLK and D of the kit flop
+    bounds: dict  # um, the widest width of each device
 
 
 def _digest(path):
@@ -465,11 +653,25 @@ def run_study(netlist=EXTRACTED, folder=RUN, cdl=CDL):
     paths, wired = {}, {}
     for family, builder in (("clock", clock_path), ("data", data_path)):
         for edge in ("rise", "fall"):
-            start, stages = builder(edge)
+            start, stages = builder(edge, output=output_of(cell)) if family == "clock" else builder(edge)
             paths[family, edge] = evaluate(cell, start, stages, unit)
             wired[family, edge] = evaluate(cell, start, stages, unit, wiring)
     hashes = {cdl: _digest(cdl), netlist: _digest(netlist)}
-    return Study(unit, delays, sum(delays[FO4]) / 2, paths, wired, crossings, version, hashes)
+
+    # sizing by logical effort, for both output structures
+    limits = kit_pin_gates(stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl", ("CLK", "D"))
+    geometry = RowGeometry(kit_rules())
+    rows = {"n": (geometry.n_limit - geometry.n_base) / 1000, "p": (geometry.p_base - geometry.p_limit) / 1000}
+    bounds = {device.name: rows[device.kind] for device in cell.devices}
+    bounds.update(getattr(recipe(CELL), "WIDEST", {}))
+    sized = {output: size_cell(restructured(cell, output), unit, bounds, limits, output) for output in OUTPUTS}
+    output = output_of(cell)
+    chosen = Sized(output, {}, {family: path_delay(cell, builder, unit, **options) for family, builder, options in
+                                (("clock", clock_path, {"output": output, "load_ff": SIZING_LOAD_FF}),
+                                 ("data", data_path, {}),
+                                 ("hold", hold_path, {}))}, cell)
+    return Study(unit, delays, sum(delays[FO4]) / 2, paths, wired, crossings, version, hashes, sized, chosen,
+                 limits, bounds)
 
 
 def simulated(study, family, edge):
@@ -587,6 +789,46 @@ def render(study, command=COMMAND):
         "R is in units of the kit inverter's resistance, capacitance in um of gate. A pass gate row carries data "
         "through its channel, so it has no input capacitance and no g. The ngspice column is the delay between "
         "the 50% crossings of the row's node and of the node before it.",
+        "",
+        "## Sizing by logical effort",
+        "",
+        f"Each path is sized on its own, in the stage model above, from the load and the pin it starts at. Q is "
+        f"the drive's output stage, the kit's sg13g2_inv_1 ({unit.wn:.2f} um N, {unit.wp:.2f} um P), with "
+        f"{SIZING_LOAD_FF:g} fF on it. The CLK to Q path is sized first, with at most "
+        f"{study.limits['CLK']:.2f} um of gate on CLK, the gate of the kit's {KIT_FLOP} CLK pin. D to the master "
+        f"follows at the master's new load, with at most {study.limits['D']:.2f} um on D, and then the hold input "
+        "from b1. A path takes the widths with the least delay of its worse edge, on a grid of "
+        f"{GRID_UM:g} um from {LEAST_UM:g} um up to what one finger of the row holds "
+        f"({study.bounds['MN_D']:.2f} um N, {study.bounds['MP_D']:.2f} um P) and what the channel routes. "
+        "In this model that is equal stage effort wherever no bound holds. The clock inverters keep the kit "
+        "inverter's P to N ratio, because the path uses only one edge of each.",
+        "",
+    ]
+    widest = {name: width for name, width in study.bounds.items() if width < study.bounds["MN_D"] - 1e-9
+              or (name.startswith("MP_") and width < study.bounds["MP_D"] - 1e-9)}
+    if widest:
+        lines += ["The channel routes no wider " + ", ".join(f"{name} than {width:g} um" for name, width in
+                                                             sorted(widest.items())) + ".", ""]
+    names = sorted({name for sized in study.sized.values() for name in sized.widths},
+                   key=lambda name: [device.name for device in study.chosen.cell.devices].index(name))
+    header = ["device"] + [f"Q from {output}, sized" for output in OUTPUTS] + ["committed (Q from "
+                                                                              f"{study.chosen.output})"]
+    lines += _table(header, [[name] + [f"{study.sized[output].widths[name]:.2f}" for output in OUTPUTS]
+                             + [f"{_width(study.chosen.cell.device(name)):.2f}"] for name in names])
+    lines += ["", "Widths in um. The worse edge of each path, in the same model:", ""]
+    rows = []
+    for family, title in (("clock", "CLK to Q"), ("data", "D to the master"), ("hold", "b1 to the master")):
+        rows.append([title] + [f"{study.sized[output].delays[family] * tau:.0f} ps" for output in OUTPUTS]
+                    + [f"{study.chosen.delays[family] * tau:.0f} ps"])
+    lines += _table(["path"] + header[1:], rows)
+    lines += [
+        "",
+        "The one-stage output saves two inverters between s and Q, so it is the faster at its own sizing, "
+        "and the committed schematic takes it. Its widths were then set on the extracted cell beside the kit "
+        "flop (doc/output_stage.md). There the CLK pin is held to the kit flop's pin as the characteriser "
+        "measures both, which the result above exceeds with the kit pin's gate, so the committed clkn "
+        "inverter is smaller. b1 stays at the least width until the reset cells, whose short pulse it "
+        "carries, are sized.",
         "",
         "## CLK to Q",
         "",

@@ -14,13 +14,13 @@ module uptide_dfe_1 (CLK, D, DE, Q);
 
 	specify
 		// CLK slew 0.0966 ns, Q load 0.0234 pF
-		(posedge CLK => (Q : D)) = (0.437053, 0.40614);
+		(posedge CLK => (Q : D)) = (0.242865, 0.240452);
 
 		// data and CLK slew 0.51636 ns
-		$setuphold(posedge CLK, posedge D, 0.164336, -0.0938982);
-		$setuphold(posedge CLK, negedge D, 0.306633, -0.251517);
-		$setuphold(posedge CLK, posedge DE, 0.285092, -0.108524);
-		$setuphold(posedge CLK, negedge DE, 0.2141, -0.102823);
+		$setuphold(posedge CLK, posedge D, 0.221984, -0.124092);
+		$setuphold(posedge CLK, negedge D, 0.329402, -0.254086);
+		$setuphold(posedge CLK, posedge DE, 0.30786, -0.16527);
+		$setuphold(posedge CLK, negedge DE, 0.276887, -0.167808);
 
 		// CLK slew 0.51636 ns
 		// Hidden from Yosys, because Yosys 0.69 rejects $width under read_verilog -specify

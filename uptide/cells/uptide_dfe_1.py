@@ -31,3 +31,7 @@ TRACKS = {
 
 # clkn and clkp join their rows through Metal2 on either side of the CLK pin
 PINS_BESIDE_METAL2 = ["CLK"]
+
+# Widest devices, in um, that the channel still routes beside the others at their sizes;
+# found by drawing the cell with the generator (doc/output_stage.md)
+WIDEST = {"MP_CLKN": 0.96, "MP_CLKP": 0.96, "MP_MN": 1.0}

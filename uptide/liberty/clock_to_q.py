@@ -10,7 +10,9 @@ class ClockToQ:
         window = max(settle(load), half + 0.3)  # from the clock's 50% point
         fall_1 = START + LOAD_HIGH
         data_1 = fall_1 + PREPARE
-        rise_2 = data_1 + PREPARE_LEAD + half
+        # the edge that loads 0 may find Q high from the operating point, so Q gets a whole
+        # settling window at this load before the measured edge
+        rise_2 = max(data_1 + PREPARE_LEAD, START + settle(load)) + half
         end_2 = rise_2 + window
         fall_2 = end_2 + FAST
         data_2 = fall_2 + PREPARE

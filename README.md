@@ -36,7 +36,7 @@ Before a cell is drawn, `uptide.kitcheck` reads the kit's Liberty files and conf
 
 ## Cells
 
-Only uptide_dfe_1 is drawn. It is 14.88 um wide (31 sites), the plan's budget, against 17.76 um for the kit composite, and passes drc, lvs, pex, lef, abutment and original in `signoff run`; doc/layout_notes.md gives its placement, channel and row edges. It holds the 16 enable register bits of the register block in block/, which passes the routed check. It is characterised at both locked corners (doc/characterisation.md), and doc/sizing.md and doc/input_capacitance.md hold its sizing study and input capacitance. The other cells stand on signoff/pending until they are drawn.
+Only uptide_dfe_1 is drawn. It is 14.88 um wide (31 sites), the plan's budget, against 17.76 um for the kit composite, and passes drc, lvs, pex, lef, abutment and original in `signoff run`; doc/layout_notes.md gives its placement, channel and row edges. It holds the 16 enable register bits of the register block in block/, which passes the routed check. It is characterised at both locked corners (doc/characterisation.md), and doc/sizing.md and doc/input_capacitance.md hold its sizing study and input capacitance. Q is one inverter from the slave node, and in the side-by-side bench its CLK to Q is within 5% of the kit's sg13g2_dfrbpq_1 at both corners (doc/output_stage.md). The other cells stand on signoff/pending until they are drawn.
 
 | cell | next state | asynchronous | release | built |
 |---|---|---|---|---|
@@ -108,8 +108,9 @@ The committed LEF and Liberty files are `[[rebuilt]]` views, so sign-off fails w
 |---|---|
 | venv | creates .venv and installs the package with its test extras |
 | gds, lef | runs the generator for every cell |
-| extract | `signoff extract` for every cell |
+| extract | `signoff extract` for every cell and for the kit's sg13g2_dfrbpq_1, which the side-by-side bench runs beside ours |
 | lib | characterises every drawn cell at every corner into build/lib (`python -m uptide.liberty`, or `--cell NAME` for one), with the transients, searches, runs per search and CPU of each cell and corner in build/lib/runs.csv |
+| composite | prints setup plus CLK to Q through D of each cell beside the kit's sg13g2_mux2_1 into sg13g2_dfrbpq_1, from the committed and the kit's Liberty files (`python -m uptide.composite`) |
 | verilog | checks that the committed Verilog equals the one written from the committed typical Liberty |
 | kitcheck | rewrites doc/kit_coverage.md (`python -m uptide.kitcheck --check` only compares) |
 | pinaccess | checks the pin span and Metal2 clearance of each committed LEF (`uptide.pingeometry`), then places it in OpenROAD at every Metal2 track phase of the platform, in both flips, and requires an access point on every pin |

@@ -17,7 +17,7 @@ Each table runs in one ngspice process with one thread. The process loads the mo
 | pin capacitance and input energy | capacitance.py | one run | each input edge alone with Q still, charge over swing |
 | leakage in all 16 states of CLK, D, DE and Q | leakage.py | one run and one operating point | the transient walks through the states and records every node; the power then comes from operating points started from those voltages, all sources counted |
 
-Only the edges that are measured take the table's slew. The edges that load Q, open the master or set a level up use the fastest slew, 18.6 ps. A run loads Q with a 0.4 ns clock pulse, and its first measured clock edge starts 0.9 ns into the run, by which time Q has loaded at both corners (a run checks that it has and fails otherwise). A level that is set up reaches its pin 1.0 ns before the next measured edge starts, which is past the setup time of the fastest edges at both corners. With 0.4 ns, the first version of these benches pushed CLK to Q out by 23 ps at the slow corner and moved holds by up to 38 ps. After the measured edge a run lasts twice the settled CLK to Q, so a late output is still seen.
+Only the edges that are measured take the table's slew. The edges that load Q, open the master or set a level up use the fastest slew, 18.6 ps. A run loads Q with a 0.4 ns clock pulse, and its first measured clock edge starts 0.9 ns into the run, by which time Q has loaded at both corners (a run checks that it has and fails otherwise). A level that is set up reaches its pin 1.0 ns before the next measured edge starts, which is past the setup time of the fastest edges at both corners. With 0.4 ns, the first version of these benches pushed CLK to Q out by 23 ps at the slow corner and moved holds by up to 38 ps. After the measured edge a run lasts twice the settled CLK to Q, so a late output is still seen. The CLK to Q run gives Q a whole settling window at its load before its first measured edge, since the edge that loads 0 can find Q high from the operating point, and at 0.3 pF Q would still be falling.
 
 The held nodes of a state settle through off devices for microseconds, so a supply current averaged a few ns after the last edge read up to 8 times the settled figure. The operating points give the settled one.
 
@@ -85,7 +85,7 @@ The levels differ by 18 to 150 ps at the fastest point and by 113 to 387 ps at t
 
 ## Time step
 
-The largest time step is 5 ps in the delay table and 10 ps in the constraint and pulse runs, whose pass test compares delays 5% apart. We repeated the step study on the short benches, on uptide_dfe_1 at both corners, with a script kept outside the repository (it built each bench with `bench_for` of uptide/liberty/__main__.py, gave every step its own ngspice process and set the step by patching `STEP` and the copies of `CONSTRAINT_STEP`). It ran on the benches committed here, with the search's cap still at 12 runs.
+The largest time step is 5 ps in the delay table and 10 ps in the constraint and pulse runs, whose pass test compares delays 5% apart. We repeated the step study on the short benches, on uptide_dfe_1 at both corners, with a script kept outside the repository (it built each bench with `bench_for` of uptide/liberty/__main__.py, gave every step its own ngspice process and set the step by patching `STEP` and the copies of `CONSTRAINT_STEP`). It ran on these benches at 9067579, before the CLK to Q run took its longer first window, with the search cap still at 12 runs and on the cell before its resizing.
 
 At the fastest delay point (0.0186 ns, 0.001 pF), `clock_to_q` gave these figures (ps):
 
@@ -136,14 +136,14 @@ Every PWL corner lies on a 1 ps grid and every stop time on a whole 0.1 ns, sinc
 
 The characteriser counts the transients it starts and writes, per cell and corner, the transients, the searches, the transients started by searches, the runs per search and the CPU (its own and that of the ngspice processes it waited for) to build/lib/runs.csv. .ci/run prints the file after the stage.
 
-The table list of a cell predicts its count (design review R12). uptide_dfe_1 has 57 fixed runs (CLK to Q 49, settled CLK to Q 6, pin capacitance and leakage 2) and 114 searches (D 36, DE 72 for its two held levels, CLK pulse width 6), so at 3 runs per search it needs 399 transients a corner. The run that wrote the committed files (`python -m uptide.liberty --out build/lib`, both corners at once with 8 workers and nothing else of ours running) gave:
+The table list of a cell predicts its count (design review R12). uptide_dfe_1 has 57 fixed runs (CLK to Q 49, settled CLK to Q 6, pin capacitance and leakage 2) and 114 searches (D 36, DE 72 for its two held levels, CLK pulse width 6), so at 3 runs per search it needs 399 transients a corner. The run that wrote the committed files, on the resized cell of doc/output_stage.md (`python -m uptide.liberty --out build/lib`, both corners at once with 8 workers, with `python -m uptide.sizing` running beside it at the end), gave:
 
 | corner | predicted at 3 runs per search | transients | runs per search | CPU | CPU per transient |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 399 | 579 | 4.58 | 311 s | 0.54 s |
-| slow_1p08V_125C | 399 | 632 | 5.04 | 368 s | 0.58 s |
+| typ_1p20V_25C | 399 | 565 | 4.46 | 323 s | 0.57 s |
+| slow_1p08V_125C | 399 | 600 | 4.76 | 340 s | 0.57 s |
 
-It took 114 s of wall time. In .ci/run at 9067579 on a fresh clone, with the register block's flow beside it, the same stage started the same 1211 transients and took 854.6 s of CPU (0.71 s a transient) and 150 s of wall time, and the whole run 2214.6 s of CPU, 18.5 min on 2 cores. The characteriser of 84874a9 started 1881 and 1893 transients for the same tables, at about 1.05 s each. The count per table was:
+It took 99 s of wall time. Before the cell was resized, at 9067579, the same characteriser started 579 and 632 transients at 4.58 and 5.04 runs per search, with 311 and 368 s of CPU in 114 s when run alone. In .ci/run at 9067579 on a fresh clone, with the register block's flow beside it, that stage took 854.6 s of CPU (0.71 s a transient) and 150 s of wall time, and the whole run 2214.6 s of CPU, 18.5 min on 2 cores. The characteriser of 84874a9 started 1881 and 1893 transients for the same tables, at about 1.05 s each. The count per table at 9067579 was:
 
 | table | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
@@ -156,11 +156,11 @@ It took 114 s of wall time. In .ci/run at 9067579 on a fresh clone, with the reg
 | hold of DE rising, falling | 79, 103 | 88, 115 |
 | CLK pulse width high, low | 8, 7 | 9, 9 |
 
-Over the 16 constraint tables of both corners, the points with three neighbours took 3.5 to 4.2 runs on average, the points that extend an axis 4.3 to 6.0, and the first point of each table 8.4, since it starts on the passing side. The most that one search took was 14 runs, against its cap of 16. The fixed slopes and the root model place the first run of an axis point tens of ps from the limit, and the push-out curves are too convex near their crossing for one secant step from a wide bracket. The pulse widths at the two slower slews are set by the narrowest pulse that the clock ramps can form, and each needs one run. Neither the runs per search nor the CPU per transient meets the budget, and both stand on signoff/pending.
+Over the 16 constraint tables of both corners at 9067579, the points with three neighbours took 3.5 to 4.2 runs on average, the points that extend an axis 4.3 to 6.0, and the first point of each table 8.4, since it starts on the passing side. The most that one search took was 14 runs, against its cap of 16. The fixed slopes and the root model place the first run of an axis point tens of ps from the limit, and the push-out curves are too convex near their crossing for one secant step from a wide bracket. The pulse widths at the two slower slews are set by the narrowest pulse that the clock ramps can form, and each needs one run. Neither the runs per search nor the CPU per transient meets the budget, and both stand on signoff/pending.
 
 ## Differences from 84874a9
 
-The constraint tables of 84874a9 came from a 12-run bisection on the older benches, each point with its own settled delay. The largest difference of each table from those values, at the point where it lies, is:
+The constraint tables of 84874a9 came from a 12-run bisection on the older benches, each point with its own settled delay. The tables committed at 9067579, on the same cell with the new search and benches, differ from them as follows, the largest difference of each table at the point where it lies. The cell has been resized since, so the committed tables now differ from both for that reason.
 
 | table | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
@@ -190,11 +190,11 @@ At the kit's reference point (CLK slew 96.6 ps, load 23.4 fF, constraints with b
 
 | figure | uptide_dfe_1 | sg13g2_dfrbpq_1 |
 |---|---|---|
-| CLK to Q, Q rising | 437 ps | 260 ps |
-| CLK to Q, Q falling | 406 ps | 247 ps |
-| setup of D rising | 174 ps | 126 ps |
-| setup of D falling | 260 ps | 121 ps |
-| hold of D rising | -82 ps | -72 ps |
-| hold of D falling | -181 ps | -43 ps |
+| CLK to Q, Q rising | 243 ps | 260 ps |
+| CLK to Q, Q falling | 240 ps | 247 ps |
+| setup of D rising | 216 ps | 126 ps |
+| setup of D falling | 264 ps | 121 ps |
+| hold of D rising | -89 ps | -72 ps |
+| hold of D falling | -150 ps | -43 ps |
 
-The cell is slower than the kit's flop. Its devices are 0.42 um wide throughout the latches and mux, and doc/sizing.md traces CLK to Q through six stages at 22.8 tau; resizing comes with the drive variants.
+The resized cell (doc/output_stage.md) is a little faster than the kit's flop from CLK, and slower to set up, because its master now drives the larger m_n inverter that feeds the slave gate. Setup plus CLK to Q through D is 459 and 504 ps against 477 and 475 ps for the kit's sg13g2_mux2_1 into sg13g2_dfrbpq_1 (`make composite`), where the goal is 0.85 of the composite.

@@ -1,6 +1,6 @@
 # Layout notes: uptide_dfe_1
 
-The generator places each cell as one P row and one N row with a single channel between them, and routes that channel with Metal1 trunks, poly and Metal2 branches and Metal1 or Metal2 jogs. uptide_dfe_1 is drawn this way and passes drc, lvs, pex, lef, abutment and original in `signoff run signoff/uptide.toml`. Every figure below comes from `python -m uptide.build uptide_dfe_1` and that run, on the commit that adds this note.
+The generator places each cell as one P row and one N row with a single channel between them, and routes that channel with Metal1 trunks, poly and Metal2 branches and Metal1 or Metal2 jogs. uptide_dfe_1 is drawn this way and passes drc, lvs, pex, lef, abutment and original in `signoff run signoff/uptide.toml`. The figures of the table come from `python -m uptide.build uptide_dfe_1` on the resized schematic of doc/output_stage.md. The rest of the note was written with the first schematic, whose devices were 0.42 um wide in the latches.
 
 | figure | uptide_dfe_1 | plan's budget | kit composite |
 |---|---|---|---|
@@ -8,7 +8,7 @@ The generator places each cell as one P row and one N row with a single channel 
 | transistors | 34 | 34 | 44 |
 | channel tracks used | 6 of 6 | | |
 | Metal2 segments | 21 | | |
-| Metal1 jogs | 1 (dm, from T1 to T2) | | |
+| Metal1 jogs | 3 | | |
 
 ## Channel
 
@@ -22,7 +22,7 @@ With single-contact Metal1 drawn along x on the 0.42 um devices, the channel bet
 
 A branch from a row to the edge track next to it stays on Metal1, since a Via1 on the strip and a Via1 on that track would stand closer than V1.b.
 
-Wide devices inside the cell (the clock stage and the first output stage, 0.64 um P) keep the single contact row of the narrow devices, so their strips leave T5 and T6 free. The output Q keeps every contact.
+Wide devices inside the cell (the clock inverters, the master's forward inverter and the slave gate, up to 0.96 um N and 1.0 um P) keep the single contact row of the narrow devices. The output Q keeps every contact. With 0.74 um N and 1.12 um P in both clock inverters the channel no longer routes, in any of the group orders tried (doc/output_stage.md).
 
 ## Placement
 
@@ -45,7 +45,7 @@ The master-slave junction carries six nets (b1, clkn, clkp, m_n, the master inpu
 
 | net | tracks | why |
 |---|---|---|
-| b1 | T6, with T5 allowed at the output stage | the hold input crosses both latches and needs a pad only at the Q gate |
+| b1 | T6, with T5 allowed at the output stage | the hold input crosses both latches and reaches only diffusion, so it needs no pad |
 | clkn, clkp | T3 to T5 | pads in both latches |
 | m_n | T2 | its pad sits between the clock pads of the master |
 | m, s | T1, T3 or T4 | leave T2 to m_n |

@@ -39,6 +39,45 @@ The input capacitance of the inverter is the charge drawn by the stage after the
 
 R is in units of the kit inverter's resistance, capacitance in um of gate. A pass gate row carries data through its channel, so it has no input capacitance and no g. The ngspice column is the delay between the 50% crossings of the row's node and of the node before it.
 
+## Sizing by logical effort
+
+Each path is sized on its own, in the stage model above, from the load and the pin it starts at. Q is the drive's output stage, the kit's sg13g2_inv_1 (0.74 um N, 1.12 um P), with 23.4 fF on it. The CLK to Q path is sized first, with at most 1.86 um of gate on CLK, the gate of the kit's sg13g2_dfrbpq_1 CLK pin. D to the master follows at the master's new load, with at most 0.84 um on D, and then the hold input from b1. A path takes the widths with the least delay of its worse edge, on a grid of 0.02 um from 0.42 um up to what one finger of the row holds (0.96 um N, 1.24 um P) and what the channel routes. In this model that is equal stage effort wherever no bound holds. The clock inverters keep the kit inverter's P to N ratio, because the path uses only one edge of each.
+
+The channel routes no wider MP_CLKN than 0.96 um, MP_CLKP than 0.96 um, MP_MN than 1 um.
+
+| device | Q from b1, sized | Q from s, sized | committed (Q from s) |
+|---|---|---|---|
+| MN_CLKN | 0.90 | 0.90 | 0.68 |
+| MP_CLKN | 0.96 | 0.96 | 0.92 |
+| MN_CLKP | 0.64 | 0.64 | 0.74 |
+| MP_CLKP | 0.96 | 0.96 | 0.96 |
+| MN_DN | 0.42 | 0.42 | 0.42 |
+| MP_DN | 0.42 | 0.42 | 0.42 |
+| MN_MUXD | 0.64 | 0.60 | 0.42 |
+| MP_MUXD | 0.42 | 0.42 | 0.42 |
+| MN_D | 0.42 | 0.42 | 0.42 |
+| MP_D | 0.42 | 0.42 | 0.42 |
+| MN_MTG | 0.42 | 0.42 | 0.42 |
+| MP_MTG | 0.42 | 0.44 | 0.42 |
+| MN_MN | 0.96 | 0.94 | 0.96 |
+| MP_MN | 0.92 | 1.00 | 1.00 |
+| MN_STG | 0.92 | 0.94 | 0.96 |
+| MP_STG | 0.74 | 0.86 | 1.00 |
+| MN_B1 | 0.96 | 0.96 | 0.42 |
+| MP_B1 | 0.72 | 0.60 | 0.42 |
+| MN_Q | 0.74 | 0.74 | 0.74 |
+| MP_Q | 1.12 | 1.12 | 1.12 |
+
+Widths in um. The worse edge of each path, in the same model:
+
+| path | Q from b1, sized | Q from s, sized | committed (Q from s) |
+|---|---|---|---|
+| CLK to Q | 297 ps | 229 ps | 241 ps |
+| D to the master | 238 ps | 238 ps | 245 ps |
+| b1 to the master | 233 ps | 221 ps | 245 ps |
+
+The one-stage output saves two inverters between s and Q, so it is the faster at its own sizing, and the committed schematic takes it. Its widths were then set on the extracted cell beside the kit flop (doc/output_stage.md). There the CLK pin is held to the kit flop's pin as the characteriser measures both, which the result above exceeds with the kit pin's gate, so the committed clkn inverter is smaller. b1 stays at the least width until the reset cells, whose short pulse it carries, are sized.
+
 ## CLK to Q
 
 The clock bench drives CLK with a straight ramp of 50 ps from 20% to 80% and loads Q with 20 fF. DE is high, and D is set while CLK is low so that Q rises on one rising edge and falls on the next.
@@ -47,28 +86,24 @@ The clock bench drives CLK with a straight ramp of 50 ps from 20% to 80% and loa
 
 | stage | node | R | C_in (um) | C_load (um) | g | h | f | p | d (tau) | ngspice (tau) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clkn inverter | clkn fall | 1.76 | 1.06 | 2.74 | 1.00 | 2.58 | 2.60 | 0.79 | 3.38 | 3.87 |
-| clkp inverter | clkp rise | 1.75 | 1.06 | 1.68 | 1.00 | 1.58 | 1.58 | 0.78 | 2.36 | 3.97 |
-| slave gate | s fall | 3.52 | 0.42 | 1.50 | 0.80 | 3.57 | 2.84 | 1.25 | 4.09 | 2.75 |
-| s_n inverter | s_n rise | 2.67 | 0.84 | 1.90 | 1.20 | 2.26 | 2.72 | 0.95 | 3.67 | 5.22 |
-| b1 stage | b1 fall | 1.76 | 1.06 | 2.52 | 1.00 | 2.38 | 2.39 | 0.79 | 3.18 | 5.20 |
-| Q stage | Q rise | 1.00 | 1.86 | 9.92 | 1.00 | 5.33 | 5.33 | 0.79 | 6.12 | 6.60 |
+| clkn inverter | clkn fall | 1.09 | 1.60 | 3.96 | 0.94 | 2.47 | 2.32 | 0.74 | 3.05 | 3.20 |
+| clkp inverter | clkp rise | 1.17 | 1.70 | 2.22 | 1.07 | 1.31 | 1.39 | 0.84 | 2.23 | 3.23 |
+| slave gate | s fall | 1.54 | 0.96 | 3.36 | 0.80 | 3.50 | 2.79 | 1.28 | 4.06 | 1.85 |
+| Q stage | Q rise | 1.00 | 1.86 | 9.92 | 1.00 | 5.33 | 5.33 | 0.79 | 6.12 | 6.13 |
 
-The path has 6 stages, an effort F of 404.5 and a parasitic delay P of 5.35. Its delay is 22.81 tau (336 ps) against 27.60 tau (406 ps) in ngspice. With the same stage count the best stage effort would be 2.72 and the delay 21.66 tau.
+The path has 4 stages, an effort F of 47.9 and a parasitic delay P of 3.64. Its delay is 15.47 tau (228 ps) against 14.41 tau (212 ps) in ngspice. With the same stage count the best stage effort would be 2.63 and the delay 14.16 tau.
 
 ### Q falling
 
 | stage | node | R | C_in (um) | C_load (um) | g | h | f | p | d (tau) | ngspice (tau) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clkn inverter | clkn fall | 1.76 | 1.06 | 2.74 | 1.00 | 2.58 | 2.60 | 0.79 | 3.38 | 3.91 |
-| slave gate | s rise | 5.33 | 0.42 | 1.50 | 1.20 | 3.57 | 4.30 | 1.89 | 6.19 | 5.11 |
-| s_n inverter | s_n fall | 1.76 | 0.84 | 1.90 | 0.80 | 2.26 | 1.80 | 0.63 | 2.43 | 5.22 |
-| b1 stage | b1 rise | 1.75 | 1.06 | 2.52 | 1.00 | 2.38 | 2.37 | 0.78 | 3.15 | 5.02 |
-| Q stage | Q fall | 1.00 | 1.86 | 9.92 | 1.00 | 5.33 | 5.33 | 0.79 | 6.12 | 6.34 |
+| clkn inverter | clkn fall | 1.09 | 1.60 | 3.96 | 0.94 | 2.47 | 2.32 | 0.74 | 3.05 | 3.22 |
+| slave gate | s rise | 2.24 | 1.00 | 3.36 | 1.20 | 3.36 | 4.05 | 1.86 | 5.90 | 3.92 |
+| Q stage | Q fall | 1.00 | 1.86 | 9.92 | 1.00 | 5.33 | 5.33 | 0.79 | 6.12 | 7.13 |
 
-The path has 5 stages, an effort F of 254.2 and a parasitic delay P of 4.88. Its delay is 21.28 tau (313 ps) against 25.61 tau (377 ps) in ngspice. With the same stage count the best stage effort would be 3.03 and the delay 20.01 tau.
+The path has 3 stages, an effort F of 50.0 and a parasitic delay P of 3.38. Its delay is 15.08 tau (222 ps) against 14.28 tau (210 ps) in ngspice. With the same stage count the best stage effort would be 3.68 and the delay 14.43 tau.
 
-On the falling edge, s crosses 75 ps after clkn and 19 ps after clkp in ngspice.
+On the falling edge, s crosses 58 ps after clkn and 11 ps after clkp in ngspice.
 
 ## D to the master
 
@@ -78,23 +113,23 @@ With DE high the mux passes dn, and with CLK low the master gate passes dm, so t
 
 | stage | node | R | C_in (um) | C_load (um) | g | h | f | p | d (tau) | ngspice (tau) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| input inverter | dn fall | 1.76 | 0.84 | 2.82 | 0.80 | 3.36 | 2.67 | 0.63 | 3.30 | 2.61 |
-| mux | x fall | 1.76 | pass | 1.50 |  |  | 1.42 | 0.63 | 2.05 | 2.11 |
-| restoring inverter | dm rise | 2.67 | 0.84 | 2.82 | 1.20 | 3.36 | 4.04 | 0.95 | 4.99 | 5.17 |
-| master gate | m rise | 2.67 | pass | 1.50 |  |  | 2.15 | 0.95 | 3.10 | 2.37 |
+| input inverter | dn fall | 1.76 | 0.84 | 2.82 | 0.80 | 3.36 | 2.67 | 0.63 | 3.30 | 2.59 |
+| mux | x fall | 1.76 | pass | 1.50 |  |  | 1.42 | 0.63 | 2.05 | 1.84 |
+| restoring inverter | dm rise | 2.67 | 0.84 | 3.94 | 1.20 | 4.69 | 5.65 | 0.95 | 6.60 | 5.27 |
+| master gate | m rise | 2.67 | pass | 2.62 |  |  | 3.76 | 0.95 | 4.70 | 2.96 |
 
-The path delay is 13.43 tau (198 ps) against 12.26 tau (180 ps) in ngspice.
+The path delay is 16.64 tau (245 ps) against 12.66 tau (186 ps) in ngspice.
 
 ### m falling (D falling)
 
 | stage | node | R | C_in (um) | C_load (um) | g | h | f | p | d (tau) | ngspice (tau) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| input inverter | dn rise | 2.67 | 0.84 | 2.82 | 1.20 | 3.36 | 4.04 | 0.95 | 4.99 | 4.00 |
-| mux | x rise | 2.67 | pass | 1.50 |  |  | 2.15 | 0.95 | 3.10 | 2.94 |
-| restoring inverter | dm fall | 1.76 | 0.84 | 2.82 | 0.80 | 3.36 | 2.67 | 0.63 | 3.30 | 5.10 |
-| master gate | m fall | 1.76 | pass | 1.50 |  |  | 1.42 | 0.63 | 2.05 | 2.24 |
+| input inverter | dn rise | 2.67 | 0.84 | 2.82 | 1.20 | 3.36 | 4.04 | 0.95 | 4.99 | 3.88 |
+| mux | x rise | 2.67 | pass | 1.50 |  |  | 2.15 | 0.95 | 3.10 | 2.49 |
+| restoring inverter | dm fall | 1.76 | 0.84 | 3.94 | 0.80 | 4.69 | 3.73 | 0.63 | 4.36 | 5.03 |
+| master gate | m fall | 1.76 | pass | 2.62 |  |  | 2.48 | 0.63 | 3.11 | 2.66 |
 
-The path delay is 13.43 tau (198 ps) against 14.28 tau (210 ps) in ngspice.
+The path delay is 15.55 tau (229 ps) against 14.06 tau (207 ps) in ngspice.
 
 ## Check against ngspice
 
@@ -102,16 +137,16 @@ The predicted CLK to Q delay must lie within 30% of the ngspice figure. The last
 
 | edge | predicted (ps) | ngspice (ps) | error | within 30% | with wiring (ps) |
 |---|---|---|---|---|---|
-| Q rising | 336 | 406 | -17% | yes | 478 (+18%) |
-| Q falling | 313 | 377 | -17% | yes | 438 (+16%) |
+| Q rising | 228 | 212 | +7% | yes | 278 (+31%) |
+| Q falling | 222 | 210 | +6% | yes | 263 (+25%) |
 
-Both edges are within the limit. The schematic sizes carry no wiring. With the extracted wiring added, the error moves from -17% and -17% to +18% and +16%.
+Both edges are within the limit. The schematic sizes carry no wiring. With the extracted wiring added, the error moves from +7% and +6% to +31% and +25%.
 
 ## Runs
 
 - Command `python -m uptide.sizing`, with ngspice-45, one thread and a maximum time step of 0.5 ps.
 - Corner tt, 1.20 V, 25 C, with the model sections and OSDI models that the characteriser loads (cornerMOSlv.lib section mos_tt).
 - sg13g2_inv_1 from the kit's sg13g2_stdcell SPICE netlist (0.74 um N, 1.12 um P).
-- cells/uptide_dfe_1.cdl, SHA-256 6a9bbf9e9209.
-- build/extracted/uptide_dfe_1.spice, SHA-256 e3e27ee3a7ee.
+- cells/uptide_dfe_1.cdl, SHA-256 47f6c9088d7e.
+- build/extracted/uptide_dfe_1.spice, SHA-256 41059d3af8cb.
 - Decks and logs in build/sizing/run.
