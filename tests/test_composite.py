@@ -73,3 +73,11 @@ def test_kit_composite_at_the_typical_corner_adds_up():
     kit = Library(composite.kit_library("typ_1p20V_25C"))
     found = composite.composite(kit)
     assert 0.3 < found["rise"] < 0.7 and 0.3 < found["fall"] < 0.7
+
+
+def test_exchanged_template_variables_fail(tmp_path):
+    text = SMALL.read_text().replace("variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
+                                     "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;")
+    (tmp_path / "exchanged.lib").write_text(text)
+    with pytest.raises(CompositeError, match="template variables"):
+        figures(Library(tmp_path / "exchanged.lib"), Library(SMALL), "uptide_dfe_1")

@@ -13,6 +13,8 @@ SLEW = 0.0966  # ns, the kit's reference input slew
 LOAD = 0.0234  # pF, the kit's reference load
 MUX, MUX_INPUT, MUX_OUTPUT = "sg13g2_mux2_1", "A0", "X"
 FLOP = "sg13g2_dfrbpq_1"
+VARIABLES = {"delay": ("input_net_transition", "total_output_net_capacitance"),
+             "constraint": ("constrained_pin_transition", "related_pin_transition")}
 
 
 class CompositeError(Exception):
@@ -78,6 +80,11 @@ class Library:
             raise CompositeError(f"{label}: {len(tables)} tables")
         table = tables[0]
         template = self.templates.get(table.args[0]) if table.args else None
+        wanted = VARIABLES["constraint" if kind.endswith("_constraint") else "delay"]
+        found = tuple(template.attr(f"variable_{n}").value if template and template.attr(f"variable_{n}") else None
+                      for n in (1, 2))
+        if found != wanted:
+            raise CompositeError(f"{label}: template variables {found}, expected {wanted}")
         axes = []
         for name in ("index_1", "index_2"):
             found = attribute_list(table, name) or (attribute_list(template, name) if template else None)

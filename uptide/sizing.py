@@ -177,18 +177,24 @@ def clock_path(edge, output="s", load_ff=LOAD_FF):
     return "CLK", stages
 
 
-def hold_path(edge):
-    """The mux's hold input from b1 to the master node m, with DE low and CLK low"""
+def through_mux(edge, label, source, first, side):
+    """From an inverter through one side of the enable mux and the master gate to m."""
     flip = {"rise": "fall", "fall": "rise"}
     x_edge = flip[edge]
-    mux = ("MN_MUXH",) if x_edge == "fall" else ("MP_MUXH",)
+    n_mux, p_mux = f"MN_MUX{side}", f"MP_MUX{side}"
+    mux = (n_mux,) if x_edge == "fall" else (p_mux,)
     master = ("MN_MTG",) if edge == "fall" else ("MP_MTG",)
-    return "s_n", [
-        _inverter("b1 stage", "b1", x_edge, "MN_B1", "MP_B1", through=("x",)),
-        Stage("mux hold gate", "x", x_edge, mux, ("MN_MUXH", "MP_MUXH")),
+    return source, [
+        _inverter(label, first, x_edge, f"MN_{first.upper()}", f"MP_{first.upper()}", through=("x",)),
+        Stage("mux" if side == "D" else "mux hold gate", "x", x_edge, mux, (n_mux, p_mux)),
         _inverter("restoring inverter", "dm", edge, "MN_D", "MP_D", through=("m",)),
         Stage("master gate", "m", edge, master, ("MN_MTG", "MP_MTG")),
     ]
+
+
+def hold_path(edge):
+    """The mux's hold input from b1 to the master node m, with DE low and CLK low"""
+    return through_mux(edge, "b1 stage", "s_n", "b1", "H")
 
 
 def output_of(cell):
@@ -201,16 +207,7 @@ def output_of(cell):
 
 def data_path(edge):
     """D to the master node m, with DE high and CLK low"""
-    flip = {"rise": "fall", "fall": "rise"}
-    x_edge = flip[edge]
-    mux = ("MN_MUXD",) if x_edge == "fall" else ("MP_MUXD",)
-    master = ("MN_MTG",) if edge == "fall" else ("MP_MTG",)
-    return "D", [
-        _inverter("input inverter", "dn", x_edge, "MN_DN", "MP_DN", through=("x",)),
-        Stage("mux", "x", x_edge, mux, ("MN_MUXD", "MP_MUXD")),
-        _inverter("restoring inverter", "dm", edge, "MN_D", "MP_D", through=("m",)),
-        Stage("master gate", "m", edge, master, ("MN_MTG", "MP_MTG")),
-    ]
+    return through_mux(edge, "input inverter", "D", "dn", "D")
 
 
 def _width(device):

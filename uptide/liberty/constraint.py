@@ -61,27 +61,23 @@ class Constraints:
         Returns the CLK to Q delay in ns (None where Q did not cross), the value Q should
         take, the value it held before, and the measured values."""
         start = 0 if edge == "rise" else 1  # the pin's level before its edge
-        select = pin if pin in self.selects else None
+        expect, held = self.expected(pin, kind, edge, held)
         open_at = START + LOAD_HIGH
         prepare = open_at + PREPARE
-        if select is None:
-            # the clock takes the new level when setup is met and the old one when hold is;
-            # Q first holds the other value, so that meeting the constraint moves Q
-            expect = 1 - start if kind == "setup" else start
-            held = 1 - expect
+        if pin not in self.selects:
+            # Q first holds the other value from the one the clock should take, so that
+            # meeting the constraint moves Q
             levels = {pin: held}
             prepares = {pin: [(prepare, FAST)]} if start != held else {}
             others = {name: 1 for name in self.selects}
         else:
             # the data takes the other value after Q has loaded `held`, so the select
             # chooses between the two
-            data = self.data_of(select)
+            data = self.data_of(pin)
             levels = {pin: 1, data: held}
             prepares = {data: [(prepare, FAST)]}
             if start != 1:
                 prepares[pin] = [(prepare, FAST)]
-            chosen = 1 - start if kind == "setup" else start  # the level that the clock sees
-            expect = 1 - held if chosen else held
             others = {name: 1 for name in self.selects if name != pin}
         ready = prepare + PREPARE_LEAD if prepares else open_at + OPEN_SETTLE
         clock_half, data_half = RAMP * clock_slew / 2, RAMP * data_slew / 2
@@ -120,8 +116,9 @@ class Constraints:
 
     def constraint_measure(self, pin, kind, edge, held, data_slew, clock_slew):
         """The search's measure at one point: (passed, excess over the push-out limit in ns)."""
+        settled = self.settled_for(pin, kind, edge, held, clock_slew)
+
         def measure(offset):
-            settled = self.settled_for(pin, kind, edge, held, clock_slew)
             delay, expect, loaded, values = self.capture(pin, kind, edge, held, data_slew, clock_slew, offset,
                                                          settled)
             v = self.vdd
@@ -137,6 +134,9 @@ class Constraints:
         return measure
 
     def expected(self, pin, kind, edge, held):
+        """The value Q should take and the one it holds before. The clock takes the pin's new
+        level when setup is met and its old one when hold is; a select's chosen level picks
+        the data (the other value from the held one) or keeps the held value."""
         start = 0 if edge == "rise" else 1
         if pin not in self.selects:
             expect = 1 - start if kind == "setup" else start
@@ -169,6 +169,7 @@ class Constraints:
         levels, searches = [], []
         found = {held: {} for held in helds}
         slopes = {held: {} for held in helds}
+        scale = max(delay for (slew, _), delay in self.settled.items() if slew == CONSTRAINT[0])
         for row, column in ORDER:
             data_slew, clock_slew = CONSTRAINT[row], CONSTRAINT[column]
             values = []
@@ -177,7 +178,6 @@ class Constraints:
                          + f" at {data_slew} ns data and {clock_slew} ns clock slew")
                 expect, loaded = self.expected(pin, kind, edge, held)
                 cliff = expect == loaded
-                scale = max(delay for (slew, edge), delay in self.settled.items() if slew == CONSTRAINT[0])
                 guess, step = predict(found[held], row, column, kind, scale)
                 near = [slopes[held][point] for point in ((row - 1, column), (row, column - 1))
                         if slopes[held].get(point) is not None]

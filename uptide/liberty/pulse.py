@@ -22,35 +22,30 @@ class PulseWidth:
         def measure(width):
             if width <= self.formable(clock_slew):
                 return False, None
-            checks = []
             if level == 1:
                 # CLK low opens the master to D, and the pulse must pass it through the slave
                 open_at = START + LOAD_HIGH
                 clock_edges = [(START, FAST), (open_at, FAST)]
                 data_edges = [(open_at + PREPARE, FAST)]
                 time = max(open_at + PREPARE + PREPARE_LEAD, START + LOADED)
-                for value in (1, 0):
-                    begin = time + half
-                    clock_edges += [(begin, clock_slew), (begin + width, clock_slew)]
-                    check = begin + width + settle
-                    checks.append((value, check))
-                    if value == 1:
-                        data_edges.append((begin + width + half + PREPARE, FAST))
-                        time = max(check + 0.05, begin + width + half + PREPARE + PREPARE_LEAD)
             else:
                 # D moves while CLK is high, and the low pulse must let the master take it
                 clock_edges = [(START, FAST)]
                 data_edges = [(START + LOAD_HIGH, FAST)]
                 time = max(START + LOAD_HIGH + PREPARE_LEAD, START + LOADED)
-                for value in (1, 0):
-                    begin = time + half
-                    clock_edges += [(begin, clock_slew), (begin + width, clock_slew)]
-                    check = begin + width + settle
-                    checks.append((value, check))
-                    if value == 1:
-                        moved = max(check, begin + width + half) + 0.05
-                        data_edges.append((moved, FAST))
-                        time = moved + PREPARE_LEAD
+            checks = []
+            for value in (1, 0):
+                begin = time + half
+                clock_edges += [(begin, clock_slew), (begin + width, clock_slew)]
+                check = begin + width + settle
+                checks.append((value, check))
+                if value == 1:
+                    # after a high pulse CLK is low and the slave holds, so D may move at once;
+                    # after a low pulse CLK is high and D waits until Q has been read
+                    ended = begin + width + half
+                    moved = ended + PREPARE if level == 1 else max(check, ended) + 0.05
+                    data_edges.append((moved, FAST))
+                    time = max(check + 0.05, moved + PREPARE_LEAD)
             stop = checks[-1][1] + 0.1
             waves = {clock: self.wave(0, clock_edges), data: self.wave(0, data_edges)}
             waves.update({name: self.wave(1, []) for name in self.selects})

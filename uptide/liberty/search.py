@@ -44,10 +44,11 @@ def find(measure, guess, step, where, cap=CAP, cliff=False, slope=None):
     excess, the second run is placed past the crossing that a neighbour's `slope`
     predicts. Inside the bracket the search takes Illinois regula falsi on the
     excess, and bisection where the failing end has none (Q did not switch, or the
-    search is a cliff). It ends when the bracket is within TOLERANCE, when a passing
-    run lies within TOLERANCE of the next regula falsi point, or, where the failing
-    end has no excess, when the bracket is narrower than the guard, which the written
-    value then gets on top of the passing end."""
+    search is a cliff). It ends when the bracket is within TOLERANCE, at a passing run
+    whose excess lies within TOLERANCE below zero or within TOLERANCE of the next
+    regula falsi point, or, where the failing end has no excess, when the bracket is
+    narrower than the guard, which the written value then gets on top of the passing
+    end."""
     if step <= 0 or not math.isfinite(guess) or not math.isfinite(step):
         raise SearchError(f"{where}: cannot start from {guess} ns in steps of {step} ns")
     trace = []
@@ -87,18 +88,11 @@ def find(measure, guess, step, where, cap=CAP, cliff=False, slope=None):
             slope = PASSING_SLOPE
         width = min(max(abs(1.3 * first.excess / slope), step / 4), 4 * step)
     while high is None or low is None:
-        if high is None:
-            found = run(low.offset + width)
-            if found.passed:
-                high = found
-            else:
-                low = found
+        found = run(low.offset + width if high is None else high.offset - width)
+        if found.passed:
+            high = found
         else:
-            found = run(high.offset - width)
-            if found.passed:
-                high = found
-            else:
-                low = found
+            low = found
         width *= 2
 
     # INSIDE THE BRACKET
