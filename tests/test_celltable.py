@@ -57,3 +57,16 @@ def test_wrong_next_state_fails(function, words):
 def test_name_listed_twice_fails():
     with pytest.raises(CellTableError, match="cell table: uptide_dfe_1 is listed twice"):
         rows((DFE, row("uptide_dfre_1"), DFE))
+
+
+@pytest.mark.parametrize("core", ["uptide_dfe_2", "nokit_dfe_1"])
+def test_core_that_is_no_other_cell_fails(core):
+    changed = replace(row("uptide_dfe_2"), core=core)
+    others = tuple(changed if cell.name == "uptide_dfe_2" else cell for cell in table.TABLE)
+    with pytest.raises(CellTableError, match=f"uptide_dfe_2: core {core} is no other cell"):
+        rows(others)
+
+
+def test_every_core_of_the_table_is_a_central_cell():
+    central = {cell.name for cell in table.TABLE if cell.release == "first, central"}
+    assert {cell.core for cell in table.TABLE if cell.core} <= central

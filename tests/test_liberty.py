@@ -431,6 +431,23 @@ def test_tables_follow_from_the_row():
     assert names[-2:] == ["width_high", "width_low"] and len(names) == 7 + 1 + 8 + 2
 
 
+@pytest.mark.parametrize("cell, fixed, searches", [("uptide_dfe_1", 57, 114), ("uptide_dfre_1", 106, 141),
+                                                    ("uptide_dfs_1", 106, 69), ("uptide_sdfe_1", 57, 222),
+                                                    ("uptide_sdfre_1", 106, 249)])
+def test_planned_runs_follow_from_the_table_list(cell, fixed, searches):
+    from uptide.cells.table import row
+    from uptide.liberty.__main__ import planned
+    assert planned(row(cell)) == (fixed, searches)
+
+
+def test_nine_core_cells_plan_807_fixed_runs_and_1260_searches():
+    from uptide.cells.table import TABLE
+    from uptide.liberty.__main__ import planned
+    counts = [planned(cell) for cell in TABLE if cell.release.startswith("first")]
+    assert len(counts) == 9
+    assert (sum(fixed for fixed, _ in counts), sum(searches for _, searches in counts)) == (807, 1260)
+
+
 @pytest.mark.parametrize("cell, pins", [("uptide_sdfe_1", "SE, SI"), ("uptide_sdfre_1", "SE, SI"),
                                         ("uptide_dfrs_1", "RESET_B and SET_B together")])
 def test_pins_without_benches_stop_with_the_pin_named(cell, pins):

@@ -39,6 +39,7 @@ class Cell:
     asynchronous: tuple = ()
     both: str = None  # Q with clear and preset both asserted (L or H)
     scan: tuple = ()  # (scan enable, scan input)
+    core: str = None  # a cell of the table with the same latches, whose searches start this one's
     drawn: bool = False
     signals: tuple = field(init=False)
     inputs: tuple = field(init=False)
@@ -198,22 +199,24 @@ TABLE = (
          ("sg13g2_inv_1", "sg13g2_dfrbpq_1", "sg13g2_inv_1"), asynchronous=SET, drawn=True),
     Cell("uptide_sdfre_1", "Scan D flip-flop with data enable and active-low reset.",
          ("CLK", "D", "DE", "SE", "SI", "RESET_B", "Q", "VDD", "VSS"), SCAN_ENABLE, "first, central",
-         ("sg13g2_mux2_1", "sg13g2_sdfrbpq_1"), asynchronous=RESET, scan=("SE", "SI")),
+         ("sg13g2_mux2_1", "sg13g2_sdfrbpq_1"), asynchronous=RESET, scan=("SE", "SI"),
+         core="uptide_dfre_1"),
     Cell("uptide_dfe_2", "Positive-edge D flip-flop with data enable.",
          ("CLK", "D", "DE", "Q", "VDD", "VSS"), ENABLE, "first",
-         ("sg13g2_mux2_1", "sg13g2_dfrbpq_2")),
+         ("sg13g2_mux2_1", "sg13g2_dfrbpq_2"), core="uptide_dfe_1"),
     Cell("uptide_dfre_2", "D flip-flop with data enable and active-low reset.",
          ("CLK", "D", "DE", "RESET_B", "Q", "VDD", "VSS"), ENABLE, "first",
-         ("sg13g2_mux2_1", "sg13g2_dfrbpq_2"), asynchronous=RESET),
+         ("sg13g2_mux2_1", "sg13g2_dfrbpq_2"), asynchronous=RESET, core="uptide_dfre_1"),
     Cell("uptide_dfse_1", "D flip-flop with data enable and active-low set.",
          ("CLK", "D", "DE", "SET_B", "Q", "VDD", "VSS"), ENABLE, "first",
-         ("sg13g2_mux2_1", "sg13g2_inv_1", "sg13g2_dfrbpq_1", "sg13g2_inv_1"), asynchronous=SET),
+         ("sg13g2_mux2_1", "sg13g2_inv_1", "sg13g2_dfrbpq_1", "sg13g2_inv_1"), asynchronous=SET,
+         core="uptide_dfs_1"),
     Cell("uptide_sdfe_1", "Scan D flip-flop with data enable.",
          ("CLK", "D", "DE", "SE", "SI", "Q", "VDD", "VSS"), SCAN_ENABLE, "first",
-         ("sg13g2_sdfrbpq_1", "sg13g2_mux2_1"), scan=("SE", "SI")),
+         ("sg13g2_sdfrbpq_1", "sg13g2_mux2_1"), scan=("SE", "SI"), core="uptide_dfe_1"),
     Cell("uptide_dfr_4", "D flip-flop with active-low reset.",
          ("CLK", "D", "RESET_B", "Q", "VDD", "VSS"), "D", "first",
-         ("sg13g2_dfrbpq_2", "sg13g2_buf_4"), asynchronous=RESET),
+         ("sg13g2_dfrbpq_2", "sg13g2_buf_4"), asynchronous=RESET, core="uptide_dfre_1"),
     Cell("uptide_dfrs_1", "D flip-flop with active-low reset and set.",
          ("CLK", "D", "RESET_B", "SET_B", "Q", "VDD", "VSS"), "D", "next",
          ("sg13g2_sdfbbp_1",), asynchronous=RESET + SET, both="L"),
@@ -238,6 +241,9 @@ def rows(table=TABLE, cdl_folder=CDL):
             raise CellTableError(f"cell table: {cell.name} is listed twice")
         seen.add(cell.name)
         check(cell, cdl_folder)
+    for cell in table:
+        if cell.core is not None and (cell.core == cell.name or cell.core not in seen):
+            raise CellTableError(f"cell table, {cell.name}: core {cell.core} is no other cell of the table")
     return table
 
 

@@ -24,6 +24,8 @@ RUN_COLUMNS = ["cell", "corner", "transients", "searches", "search_transients", 
                "cpu_per_transient_s"]
 WIDTH_COLUMNS = ["cell", "corner", "pin", "case", "slew_ns", "width_ns", "written"]
 EDGES = ("rise", "fall")
+SETTLED_RUNS = 2 * len(CONSTRAINT)  # both Q edges at each constraint clock slew
+PIN_RUNS = 2  # pin capacitance and the leakage walk
 CONSTRAINT_TABLE = re.compile(r"(\w+)_(setup|hold|recovery|removal)_(rise|fall)")
 
 
@@ -31,13 +33,14 @@ class CharacterisationError(Exception):
     pass
 
 
-def tables(row):
-    """The tables a cell gets, from its row of the cell table."""
+def tables(row, benched=True):
+    """The tables a cell gets, from its row of the cell table. With `benched` a pin that has
+    no bench yet stops the list; without it the list is that of the plan, for counting."""
     asynchronous = [pin.pin for pin in row.asynchronous]
     missing = [pin for pin in row.signals if pin not in BENCHED and pin not in asynchronous]
-    if missing:
+    if benched and missing:
         raise CharacterisationError(f"{row.name}: no bench for {', '.join(missing)} yet")
-    if len(asynchronous) > 1:
+    if benched and len(asynchronous) > 1:
         raise CharacterisationError(f"{row.name}: no bench for {' and '.join(asynchronous)} together yet")
     names = [f"clock_to_q_{index}" for index in range(len(SLEWS))] + ["pins"]
     for pin in row.inputs:
@@ -51,6 +54,28 @@ def tables(row):
         names += [f"{pin.pin}_{kind}_{release}" for kind in ("recovery", "removal")]
         names += [f"{pin.pin}_width_{case}" for case in CASES if case != "recovery"]
     return names
+
+
+def planned(row):
+    """Fixed runs and searches of a cell at one corner, counted from its table list."""
+    fixed, searches = SETTLED_RUNS, 0
+    for name in tables(row, benched=False):
+        constraint = CONSTRAINT_TABLE.fullmatch(name)
+        if name == "pins":
+            fixed += PIN_RUNS
+        elif re.fullmatch(r"\w+_to_q_\d+", name):
+            fixed += len(LOADS)
+        elif constraint and constraint.group(2) in ("setup", "hold"):
+            levels = 2 if constraint.group(1) in row.selects else 1
+            searches += levels * len(CONSTRAINT) ** 2
+        elif constraint:
+            # the recovery job also searches the pulse released at its recovery
+            searches += len(CONSTRAINT) ** 2 + len(CONSTRAINT) * (constraint.group(2) == "recovery")
+        elif "width" in name:
+            searches += len(CONSTRAINT)
+        else:
+            raise CharacterisationError(f"{row.name}: no count for the table {name}")
+    return fixed, searches
 
 
 def area(lef):
