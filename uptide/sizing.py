@@ -6,7 +6,7 @@ import shlex
 import shutil
 import subprocess
 import sys
-from copy import deepcopy
+from copy import copy as shallow_copy, deepcopy
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -295,20 +295,36 @@ def _width(device):
     return device.width / 1000.0
 
 
-def fingers(cell, name):
+def finger_table(cell):
+    """Each name that fingers() may be asked for, with its devices in netlist order: a
+    device's own name and every head of it that a run of decimal digits ends."""
+    table = {}
+    for device in cell.devices:
+        name = device.name
+        table.setdefault(name, []).append(device)
+        cut = len(name)
+        while cut > 0 and name[cut - 1].isdecimal():
+            cut -= 1
+            table.setdefault(name[:cut], []).append(device)
+    return table
+
+
+def fingers(cell, name, table=None):
     """The device of that name, or its fingers NAME1, NAME2 and on, which are one device
-    drawn as several and are sized together."""
-    found = [device for device in cell.devices
-             if device.name == name or re.fullmatch(rf"{re.escape(name)}\d+", device.name)]
+    drawn as several and are sized together. `table` is the cell's finger_table, which a
+    caller that asks for many names builds once."""
+    if table is None:
+        table = finger_table(cell)
+    found = list(table.get(name, ()))
     if len({(device.kind, device.gate) for device in found}) > 1:
         raise SizingError(f"{cell.name}: the fingers of {name} differ in kind or gate")
     return found
 
 
-def _devices(cell, stage, names):
+def _devices(cell, stage, names, table=None):
     found = []
     for name in names:
-        devices = fingers(cell, name)
+        devices = fingers(cell, name, table)
         if not devices and name not in stage.optional:
             cell.device(name)  # fails with the device named
         found += devices
@@ -347,14 +363,14 @@ def network_resistance(devices, start, end, resistance_of):
     return float(np.linalg.solve(matrix, current)[index[start]])
 
 
-def _check_stage(cell, stage, previous):
+def _check_stage(cell, stage, previous, table=None):
     for name in stage.conducting + stage.own + stage.inputs:
-        _devices(cell, stage, (name,))
+        _devices(cell, stage, (name,), table)
     kind = "p" if stage.edge == "rise" else "n"
-    for device in _devices(cell, stage, stage.conducting):
+    for device in _devices(cell, stage, stage.conducting, table):
         if device.kind != kind:
             raise SizingError(f"{stage.label}: {device.name} cannot carry a {stage.edge} on {stage.node}")
-    for device in _devices(cell, stage, stage.inputs):
+    for device in _devices(cell, stage, stage.inputs, table):
         if device.gate != previous:
             raise SizingError(f"{stage.label}: {device.name} is not gated by {previous}")
 
@@ -363,9 +379,10 @@ def evaluate(cell, start, stages, unit, wiring=None):
     """logical effort of each stage, capacitance in um of gate, delay in tau"""
     rows = []
     previous = start
+    table = finger_table(cell)
     for stage in stages:
-        _check_stage(cell, stage, previous)
-        conducting = _devices(cell, stage, stage.conducting)
+        _check_stage(cell, stage, previous, table)
+        conducting = _devices(cell, stage, stage.conducting, table)
         # a gate pulls its node to the rail, a pass gate from the node before it
         end = previous if not stage.inputs else "VDD" if stage.edge == "rise" else "VSS"
         resistance = network_resistance(conducting, stage.node, end,
@@ -375,7 +392,7 @@ def evaluate(cell, start, stages, unit, wiring=None):
                               f"do not join {stage.node} to {end}")
         nodes = (stage.node,) + stage.through
         gates = sum(_width(device) for device in cell.devices if device.gate in nodes)
-        own_names = {device.name for device in _devices(cell, stage, stage.own)}
+        own_names = {device.name for device in _devices(cell, stage, stage.own, table)}
         own = other = 0.0
         for device in cell.devices:
             terminals = sum(net in nodes for net in device.diffusion_nets())
@@ -385,7 +402,7 @@ def evaluate(cell, start, stages, unit, wiring=None):
                 other += terminals * _width(device)
         external = stage.load_ff + sum((wiring or {}).get(node.lower(), 0.0) for node in nodes)
         load = gates + unit.p_inv * other + external / unit.ff_per_um
-        c_in = sum(_width(device) for device in _devices(cell, stage, stage.inputs))
+        c_in = sum(_width(device) for device in _devices(cell, stage, stage.inputs, table))
         f = resistance * load / unit.c_ref
         p = resistance * unit.p_inv * own / unit.c_ref
         g = resistance * c_in / unit.c_ref if c_in else math.nan
@@ -439,7 +456,12 @@ PLAIN_OUTPUTS = ("s_n",)  # without mux: Q two stages after the slave node
 
 def with_widths(cell, widths):
     """A copy of the cell with the given widths in um."""
-    copy = deepcopy(cell)
+    # The sizing search copies the cell for every trial, which deepcopy makes slow. Every field
+    # of a device is a string or an integer, so copying each device is a full copy.
+    copy = shallow_copy(cell)
+    copy.ports = list(cell.ports)
+    copy.directions = dict(cell.directions)
+    copy.devices = [shallow_copy(device) for device in cell.devices]
     for device in copy.devices:
         if device.name in widths:
             device.width = round(widths[device.name] * 1000)
@@ -498,6 +520,16 @@ def size_path(cell, builder, groups, unit, bounds, pin=None, limit=None, sweeps=
         sized = with_widths(cell, trial)
         return None if over(sized) else sized
 
+    # delay of each trial that fits, None for one that does not
+    delays = {}
+
+    def trial_delay(trial):
+        key = tuple(sorted(trial.items()))
+        if key not in delays:
+            sized = fits(trial)
+            delays[key] = None if sized is None else path_delay(sized, builder, unit, **options)
+        return delays[key]
+
     def descend(widths):
         best = path_delay(with_widths(cell, widths), builder, unit, **options)
         for _ in range(sweeps):
@@ -506,10 +538,9 @@ def size_path(cell, builder, groups, unit, bounds, pin=None, limit=None, sweeps=
                 top = max(bounds[name] / ratio for name, ratio in group)
                 for step in range(int(round((top - LEAST_UM) / GRID_UM)) + 1):
                     trial = dict(widths, **widths_of(group, LEAST_UM + step * GRID_UM))
-                    sized = fits(trial)
-                    if sized is None:
+                    delay = trial_delay(trial)
+                    if delay is None:
                         continue
-                    delay = path_delay(sized, builder, unit, **options)
                     if delay < best - 1e-9:
                         best, widths, moved = delay, trial, True
             if not moved:
