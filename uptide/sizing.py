@@ -6,7 +6,7 @@ import shlex
 import shutil
 import subprocess
 import sys
-from copy import copy as shallow_copy, deepcopy
+from copy import deepcopy
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -395,7 +395,9 @@ def evaluate(cell, start, stages, unit, wiring=None):
         own_names = {device.name for device in _devices(cell, stage, stage.own, table)}
         own = other = 0.0
         for device in cell.devices:
-            terminals = sum(net in nodes for net in device.diffusion_nets())
+            terminals = (device.source in nodes) + (device.drain in nodes)
+            if not terminals:
+                continue
             if device.name in own_names:
                 own += terminals * _width(device)
             else:
@@ -454,14 +456,21 @@ OUTPUTS = ("b1", "s")  # Q three stages after the slave node (from b1), or one (
 PLAIN_OUTPUTS = ("s_n",)  # without mux: Q two stages after the slave node
 
 
+def _clone(item):
+    """A shallow copy of a plain dataclass instance, faster than copy.copy."""
+    clone = object.__new__(type(item))
+    clone.__dict__.update(item.__dict__)
+    return clone
+
+
 def with_widths(cell, widths):
     """A copy of the cell with the given widths in um."""
     # The sizing search copies the cell for every trial, which deepcopy makes slow. Every field
     # of a device is a string or an integer, so copying each device is a full copy.
-    copy = shallow_copy(cell)
+    copy = _clone(cell)
     copy.ports = list(cell.ports)
     copy.directions = dict(cell.directions)
-    copy.devices = [shallow_copy(device) for device in cell.devices]
+    copy.devices = [_clone(device) for device in cell.devices]
     for device in copy.devices:
         if device.name in widths:
             device.width = round(widths[device.name] * 1000)
