@@ -191,6 +191,30 @@ def test_fingers_of_unequal_gates_fail():
         fingers(cell, "MN_YA")
 
 
+def test_fingers_are_the_name_and_digits_after_it():
+    from uptide.netlist import Cell, Device
+    from uptide.sizing import finger_table, fingers
+    names = ["MN_A", "MN_A1", "MN_AB1", "MN_A_2", "MN_A12", "MN_A1X", "MN_B3"]
+    cell = Cell("fingered", ["VDD", "VSS"], [Device(name, "n", "Y", "A", "VSS", "VSS", 420, 130) for name in names])
+    table = finger_table(cell)
+    for name, expected in [("MN_A", ["MN_A", "MN_A1", "MN_A12"]), ("MN_A1", ["MN_A1", "MN_A12"]),
+                           ("MN_B", ["MN_B3"]), ("MN_C", [])]:
+        assert [device.name for device in fingers(cell, name)] == expected
+        assert [device.name for device in fingers(cell, name, table)] == expected
+
+
+def test_sized_copy_leaves_the_cell_as_it_was():
+    from uptide.sizing import with_widths
+    cell = read_cdl(CDL)
+    before = (list(cell.ports), dict(cell.directions), [vars(device).copy() for device in cell.devices])
+    copy = with_widths(cell, {"MN_Q": 0.8})
+    copy.device("MN_Q").gate = "nonet"
+    copy.ports.append("nonet")
+    copy.directions["nonet"] = "I"
+    assert copy.device("MN_Q").width == 800
+    assert (cell.ports, cell.directions, [vars(device) for device in cell.devices]) == before
+
+
 @pytest.mark.parametrize("phase", ["low", "high"])
 @pytest.mark.parametrize("output", ["s", "b1"])
 @pytest.mark.parametrize("path", [RESET_CDL, STACKS_CDL])
