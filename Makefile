@@ -86,9 +86,8 @@ pinaccess: have-cells
 	@for cell in $(CELLS); do \
 	  echo "$(PYTHON) -m uptide.pingeometry lef/$$cell.lef"; \
 	  $(PYTHON) -m uptide.pingeometry lef/$$cell.lef || exit 1; \
-	  echo "$(PYTHON) -m uptide.pinaccess lef/$$cell.lef"; \
-	  $(PYTHON) -m uptide.pinaccess lef/$$cell.lef || exit 1; \
 	done
+	$(PYTHON) -m uptide.pinaccess $(patsubst %,lef/%.lef,$(CELLS))
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -216,7 +216,7 @@ def failures(result):
 
 # RUN
 
-def run(lefs, cell=None, openroad="openroad", flow_home=None, time_limit=TIME_LIMIT):
+def run(lefs, cells=None, openroad="openroad", flow_home=None, time_limit=TIME_LIMIT):
     lefs = [Path(lef) for lef in lefs]
     if not lefs:
         raise PinAccessError("no LEF given")
@@ -241,7 +241,7 @@ def run(lefs, cell=None, openroad="openroad", flow_home=None, time_limit=TIME_LI
                    UPTIDE_PA_TECH_LEF=str(orfs.tech_lef),
                    UPTIDE_PA_KIT_LEF=kit_lef,
                    UPTIDE_PA_LEFS="\n".join(str(lef.resolve()) for lef in lefs),
-                   UPTIDE_PA_CELL=cell or "",
+                   UPTIDE_PA_CELLS="\n".join(cells or ()),
                    UPTIDE_PA_TRACKS=str(orfs.tracks),
                    UPTIDE_PA_LAYERS=orfs.layers)
         command = [executable, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)]
@@ -251,7 +251,7 @@ def run(lefs, cell=None, openroad="openroad", flow_home=None, time_limit=TIME_LI
                                          stdout=log, stderr=subprocess.STDOUT, timeout=time_limit)
             except subprocess.TimeoutExpired:
                 raise PinAccessError(f"OpenROAD did not finish within {time_limit} s") from None
-        text = result_path.read_text() if result_path.is_file() else ""
+        text = result_path.read_text(errors="replace") if result_path.is_file() else ""
         log_text = log_path.read_text(errors="replace")
     tail = "\n".join(log_text.splitlines()[-LOG_TAIL:])
 
@@ -291,11 +291,12 @@ def main(argv=None):
         description=f"Place each cell at every Metal2 track phase and orientation on the ORFS {PLATFORM} "
                     "tracks and require an OpenROAD access point for every signal pin.")
     parser.add_argument("lefs", nargs="+", metavar="LEF", help="cell LEF, read after the platform's technology and kit LEF")
-    parser.add_argument("--cell", help="check this macro only (default: every macro in the LEF files)")
+    parser.add_argument("--cell", action="append", dest="cells", metavar="CELL",
+                        help="check this macro, and repeat it for more (default: every macro in the LEF files)")
     args = parser.parse_args(argv)
 
     try:
-        result = run(args.lefs, args.cell)
+        result = run(args.lefs, args.cells)
     except PinAccessError as error:
         print(f"pin access: error: {error}", file=sys.stderr)
         return 1

@@ -80,95 +80,214 @@ proc track_pattern {block layer_name axis} {
   return [list $origin $pitch]
 }
 
-# RUN ONE PLACEMENT
-# Returns pin, count and on-track count for each pin, or "none" when drt
-# stops with DRT-0073. Only the placement's own pins are put on nets,
-# because drt skips unconnected pins and keeps one access table per pin for
-# all instances, which the Tcl API cannot split by instance.
-proc run_pins {inst pins} {
-  global block on_track
-
-  foreach pin $pins {
-    set iterm [$inst findITerm $pin]
-    $iterm connect [odb::dbNet_create $block "net_$pin"]
+# ACCESS POINTS
+proc connect_pins {targets} {
+  global block
+  foreach {inst pin} $targets {
+    [$inst findITerm $pin] connect [odb::dbNet_create $block "net_[$inst getName]_$pin"]
   }
-  set status [catch {pin_access} message]
+}
 
-  foreach pin $pins {
-    set count($pin) 0
-    set aligned($pin) 0
-  }
-  set box [$inst getBBox]
-  set x0 [$box xMin]
-  set y0 [$box yMin]
-  foreach ap [$block getAccessPoints] {
-    set mpin [$ap getMPin]
-    if {$mpin eq "NULL" || [$mpin getMaster] ne [$inst getMaster]} {
-      fail "[$inst getName]: access point of another master"
-    }
-    set pin [[$mpin getMTerm] getName]
-    if {![info exists count($pin)]} {
-      fail "[$inst getName]: access point on $pin, which was not on a net"
-    }
-    lassign [$ap getPoint] x y
-    set x [expr {$x0 + $x}]
-    set y [expr {$y0 + $y}]
-    set pin_box [[$inst findITerm $pin] getBBox]
-    if {$x < [$pin_box xMin] || $x > [$pin_box xMax] || $y < [$pin_box yMin] || $y > [$pin_box yMax]} {
-      fail "[$inst getName]: access point ($x, $y) lies outside pin $pin"
-    }
-    incr count($pin)
-    if {[info exists on_track($x)]} {
-      incr aligned($pin)
-    }
-  }
-
+# Removes every access point, access table and net that a run left behind
+proc clear_block {} {
+  global block
   foreach ap [$block getAccessPoints] {
     odb::dbAccessPoint_destroy $ap
   }
-  set index [$inst getPinAccessIdx]
-  if {$index >= 0} {
-    [$inst getMaster] clearPinAccess $index
-  }
-  foreach iterm [$inst getITerms] {
-    $iterm clearPrefAccessPoints
-    set net [$iterm getNet]
-    if {$net ne "NULL"} {
-      $iterm disconnect
-      odb::dbNet_destroy $net
+  foreach inst [$block getInsts] {
+    set index [$inst getPinAccessIdx]
+    if {$index >= 0} {
+      [$inst getMaster] clearPinAccess $index
     }
+    foreach iterm [$inst getITerms] {
+      $iterm clearPrefAccessPoints
+      set net [$iterm getNet]
+      if {$net ne "NULL"} {
+        $iterm disconnect
+        odb::dbNet_destroy $net
+      }
+    }
+  }
+}
+
+# Returns ok, or stopped with the inst/pin names that drt gave in DRT-0073.
+# drt logs every pin without access before it stops, so the names come from
+# the log.
+proc run_pin_access {} {
+  utl::teeStringBegin
+  set status [catch {pin_access} message]
+  set log [utl::teeStringEnd]
+  if {!$status} {
+    return [list ok {}]
+  }
+  if {![string match "*DRT-0073*" $message]} {
+    fail "pin_access: $message"
+  }
+  set named {}
+  foreach {line name pin} [regexp -all -inline -line {No access point for (\S+)/(\S+) \(} $log] {
+    lappend named $name/$pin
+  }
+  return [list stopped $named]
+}
+
+# Returns inst, pin, count and on-track count for each target pair of inst
+# and pin. drt gives each unique instance an access table of its own, at the
+# instance's pin access index, so the access points of a target are those
+# that go when its master pin's table at that index is cleared. Two target
+# instances at one index could not be told apart, and an access point left
+# over belongs to no target, so either fails the run.
+proc collect {targets} {
+  global block on_track
+
+  set owners {}
+  foreach {inst pin} $targets {
+    set index [$inst getPinAccessIdx]
+    if {$index < 0} {
+      fail "[$inst getName] has no pin access index after pin_access"
+    }
+    set key "[[$inst getMaster] getName] $index"
+    if {[dict exists $owners $key] && [dict get $owners $key] ne $inst} {
+      fail "[$inst getName] and [[dict get $owners $key] getName] share pin access index $index,\
+            so their access points cannot be told apart"
+    }
+    dict set owners $key $inst
   }
 
-  if {$status} {
-    if {[string match "*DRT-0073*" $message]} {
-      return none
+  set points {}
+  foreach ap [$block getAccessPoints] {
+    set mpin [$ap getMPin]
+    if {$mpin eq "NULL"} {
+      fail "access point on no cell pin"
     }
-    fail "pin_access on [$inst getName]: $message"
+    dict set points $ap [list [$mpin getMaster] [[$mpin getMTerm] getName] [$ap getPoint]]
   }
+
   set counts {}
-  foreach pin $pins {
-    lappend counts $pin $count($pin) $aligned($pin)
+  foreach {inst pin} $targets {
+    set index [$inst getPinAccessIdx]
+    foreach mpin [[[$inst getMaster] findMTerm $pin] getMPins] {
+      $mpin clearPinAccess $index
+    }
+    set left {}
+    foreach ap [$block getAccessPoints] {
+      dict set left $ap 1
+    }
+
+    set box [$inst getBBox]
+    set pin_box [[$inst findITerm $pin] getBBox]
+    set count 0
+    set aligned 0
+    dict for {ap point} $points {
+      if {[dict exists $left $ap]} {
+        continue
+      }
+      lassign $point master name xy
+      if {$master ne [$inst getMaster] || $name ne $pin} {
+        fail "[$inst getName]: clearing $pin removed an access point of [$master getName] $name"
+      }
+      lassign $xy x y
+      set x [expr {[$box xMin] + $x}]
+      set y [expr {[$box yMin] + $y}]
+      if {$x < [$pin_box xMin] || $x > [$pin_box xMax] || $y < [$pin_box yMin] || $y > [$pin_box yMax]} {
+        fail "[$inst getName]: access point ($x, $y) lies outside pin $pin"
+      }
+      incr count
+      if {[info exists on_track($x)]} {
+        incr aligned
+      }
+    }
+    set points [dict filter $points script {ap point} {dict exists $left $ap}]
+    lappend counts $inst $pin $count $aligned
+  }
+
+  if {[dict size $points] > 0} {
+    set stray [lindex [dict values $points] 0]
+    fail "[dict size $points] access points belong to no pin on a net, one on\
+          [[lindex $stray 0] getName] [lindex $stray 1]"
   }
   return $counts
 }
 
-# drt stops at the first pin without access, so a failing placement is run
-# again one pin at a time to count every pin.
-proc measure {inst pins} {
-  set counts [run_pins $inst $pins]
-  if {$counts ne "none"} {
-    return $counts
-  }
+# SHARED RUN
+# Returns inst, pin, count and on-track count for each target pair, with a
+# count of 0 for a pin that drt stopped on with DRT-0073. Such pins are taken
+# off their nets and the others run again, because drt writes no access
+# point once it stops.
+proc run_shared {targets} {
+  set stopped {}
   set counts {}
-  foreach pin $pins {
-    set single [run_pins $inst [list $pin]]
-    if {$single eq "none"} {
-      lappend counts $pin 0 0
-    } else {
-      lappend counts {*}$single
+  while {1} {
+    set live {}
+    set names {}
+    foreach {inst pin} $targets {
+      if {"[$inst getName]/$pin" ni $stopped} {
+        lappend live $inst $pin
+        lappend names [$inst getName]/$pin
+      }
+    }
+    if {[llength $live] == 0} {
+      break
+    }
+
+    connect_pins $live
+    lassign [run_pin_access] status named
+    if {$status eq "ok"} {
+      set counts [collect $live]
+      clear_block
+      break
+    }
+    clear_block
+
+    set added 0
+    foreach name $named {
+      if {$name ni $names} {
+        fail "drt named $name in DRT-0073, which is not a pin on a net in this run"
+      }
+      if {$name ni $stopped} {
+        lappend stopped $name
+        incr added
+      }
+    }
+    if {$added == 0} {
+      fail "pin_access stopped with DRT-0073 but named none of the [llength $names] pins on nets"
+    }
+  }
+
+  foreach {inst pin} $targets {
+    if {"[$inst getName]/$pin" in $stopped} {
+      lappend counts $inst $pin 0 0
     }
   }
   return $counts
+}
+
+# ONE PLACEMENT
+# Returns pin, count and on-track count for each pin of one placement, with
+# all its pins on nets at once as in a block. When drt stops, each pin is
+# run again alone.
+proc measure {inst pins} {
+  set targets {}
+  foreach pin $pins {
+    lappend targets $inst $pin
+  }
+  connect_pins $targets
+  lassign [run_pin_access] status named
+  set counts {}
+  if {$status eq "ok"} {
+    set counts [collect $targets]
+  }
+  clear_block
+  if {$status ne "ok"} {
+    foreach pin $pins {
+      lappend counts {*}[run_shared [list $inst $pin]]
+    }
+  }
+
+  set result {}
+  foreach {target pin count aligned} $counts {
+    lappend result $pin $count $aligned
+  }
+  return $result
 }
 
 # SETTINGS
@@ -213,10 +332,12 @@ foreach lef [split $::env(UPTIDE_PA_LEFS) "\n"] {
   }
 }
 
-if {[info exists ::env(UPTIDE_PA_CELL)] && $::env(UPTIDE_PA_CELL) ne ""} {
-  set names [list $::env(UPTIDE_PA_CELL)]
-  if {$::env(UPTIDE_PA_CELL) ni $given} {
-    fail "cell $::env(UPTIDE_PA_CELL) is not in [join [split $::env(UPTIDE_PA_LEFS) "\n"] {, }]"
+if {[info exists ::env(UPTIDE_PA_CELLS)] && $::env(UPTIDE_PA_CELLS) ne ""} {
+  set names [split $::env(UPTIDE_PA_CELLS) "\n"]
+  foreach name $names {
+    if {$name ni $given} {
+      fail "cell $name is not in [join [split $::env(UPTIDE_PA_LEFS) "\n"] {, }]"
+    }
   }
 } else {
   set names $given
@@ -308,9 +429,35 @@ foreach {master pins} $cells {
 }
 
 # PIN ACCESS
+# drt spends most of a pin_access call on access patterns, which pair the
+# access points of the pins of an instance and which this check does not
+# use. Pins are therefore measured in rounds, one for each pin of a cell,
+# and a round puts that pin of every placement of the cell on a net of its
+# own. One call then covers all placements and finds nothing to pair.
+set measured {}
+foreach {master pins} $cells {
+  foreach pin $pins {
+    set targets {}
+    foreach {inst def_orient k placed_pins} $placements {
+      if {[$inst getMaster] eq $master} {
+        lappend targets $inst $pin
+      }
+    }
+    foreach {inst target_pin count aligned} [run_shared $targets] {
+      dict set measured [$inst getName] $target_pin [list $count $aligned]
+    }
+  }
+}
+
 set first {}
 foreach {inst def_orient k pins} $placements {
-  set counts [measure $inst $pins]
+  set counts {}
+  foreach pin $pins {
+    if {![dict exists $measured [$inst getName] $pin]} {
+      fail "[$inst getName] $pin was in no round"
+    }
+    lappend counts $pin {*}[dict get $measured [$inst getName] $pin]
+  }
   if {$first eq ""} {
     set first [list $inst $pins $counts]
   }
@@ -324,12 +471,13 @@ foreach {inst def_orient k pins} $placements {
   }
 }
 
-# The first placement is run again, so that state left behind by clearing
-# the access points would show up as a changed count.
+# The first placement is measured again alone with all its pins on nets, as
+# a cell in a block is. State left behind by clearing, or a count that
+# depends on sharing a call, would show up as a difference.
 lassign $first inst pins counts
-set again [measure $inst $pins]
-if {$again ne $counts} {
-  fail "[$inst getName] gave {$counts} first and {$again} when run again"
+set alone [measure $inst $pins]
+if {$alone ne $counts} {
+  fail "[$inst getName] gave {$counts} in rounds and {$alone} alone"
 }
 record done [expr {[llength $placements] / 4}]
 close $result

@@ -115,7 +115,7 @@ The committed LEF and Liberty files are `[[rebuilt]]` views, so sign-off fails w
 | composite | prints setup plus CLK to Q through D of each cell beside the kit's sg13g2_mux2_1 into sg13g2_dfrbpq_1, from the committed and the kit's Liberty files (`python -m uptide.composite`) |
 | verilog | checks that the committed Verilog equals the one written from the committed typical Liberty |
 | kitcheck | rewrites doc/kit_coverage.md (`python -m uptide.kitcheck --check` only compares) |
-| pinaccess | checks the pin span and Metal2 clearance of each committed LEF (`uptide.pingeometry`), then places it in OpenROAD at every Metal2 track phase of the platform, in both flips, and requires an access point on every pin |
+| pinaccess | checks the pin span and Metal2 clearance of each committed LEF (`uptide.pingeometry`), then places every cell in one OpenROAD run at every Metal2 track phase of the platform in all four orientations (N, FS, FN, S) and requires an access point on every pin |
 | block | draws every cell, then runs `block-flow` |
 | block-flow | runs the register block through ORFS afresh in build/block with the GDS and LEF that are there, then `python -m uptide.blockcells` on its netlists |
 | block-drc | the kit's whole DRC deck on the block's GDS, with block/drc_report.md |
