@@ -1,4 +1,5 @@
 import argparse
+import ctypes.util
 import math
 import os
 import re
@@ -244,6 +245,12 @@ def run(lefs, cells=None, openroad="openroad", flow_home=None, time_limit=TIME_L
                    UPTIDE_PA_CELLS="\n".join(cells or ()),
                    UPTIDE_PA_TRACKS=str(orfs.tracks),
                    UPTIDE_PA_LAYERS=orfs.layers)
+        # drt's access point search spends about a third of its CPU in glibc's
+        # malloc and free and takes about a quarter less CPU with jemalloc, so
+        # jemalloc is preloaded where it is installed.
+        allocator = ctypes.util.find_library("jemalloc")
+        if allocator:
+            env["LD_PRELOAD"] = " ".join(filter(None, (os.environ.get("LD_PRELOAD"), allocator)))
         command = [executable, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)]
         with open(log_path, "w") as log:
             try:
