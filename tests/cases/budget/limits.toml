@@ -1,0 +1,4 @@
+kind = "cells"
+
+[[bench]]
+name = "storage_uptide_dfs_1"

@@ -1,0 +1,10 @@
+include = "limits.toml"
+
+[library]
+cells = ["uptide_dfe_1", "uptide_dfre_1", "uptide_dfs_1"]
+
+[[bench]]
+name = "storage_uptide_dfe_1"
+
+[[bench]]
+name = "short_pulse_uptide_dfre_1"

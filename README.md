@@ -136,7 +136,7 @@ signoff/pending holds one row for each item that is not met or not built yet, as
 
 ## CI
 
-`.ci/run` installs what it uses (missing Debian packages and the virtual environment) and works with an empty HOME. It then runs these stages in order, and prints the user, system and wall time of each with an estimate for a 2-core machine:
+`.ci/run` installs what it uses (missing Debian packages and the virtual environment) and works with an empty HOME. It then runs these stages in order:
 
 1. install
 2. GDS, LEF and extracted netlist of every cell, and the Verilog check
@@ -145,7 +145,28 @@ signoff/pending holds one row for each item that is not met or not built yet, as
 5. block DRC (`make block-drc`), which also fails when block/drc_report.md differs from the committed one
 6. unit tests (`make test`)
 7. kit check (`python -m uptide.kitcheck --check`)
-8. pin access
-9. signoff/pending, then `signoff run signoff/uptide.toml`
+8. path through D (`make composite`)
+9. pin access (`make pinaccess`)
+10. signoff/pending, then `signoff run signoff/uptide.toml`
+11. budget (`python -m uptide.budget`), the projection of CI on 2 cores
 
 The run fails when any stage fails, or when the sign-off ends in anything but `SIGNOFF PASS` or `SIGNOFF OPEN`.
+
+Each stage is marked serial when it runs one process at a time and parallel when it keeps both cores busy. On exit, failed or not, `.ci/run` writes the user, system and wall time and the mark of every stage that ran to build/ci/stages.tsv and prints them with an estimate for 2 cores, in which a serial stage counts at its whole CPU and a parallel one at half. The block flow counts with its own CPU, since on 2 cores it takes the cores of characterisation. The projection follows in the same summary.
+
+The budget stage prints the cost of each drawn cell in the stages that grow with the cells, and projects the nine core cells (the cells of the cell table whose release starts with "first") into the rows of the plan's CI table for two CPUs:
+
+| part | from |
+|---|---|
+| install, gds, lef, extract; tests; block flow | the CPU of those stages |
+| kit check, path through D | the CPU of those stages, which the plan's table has no row for |
+| block DRC, sign-off block and library checks | the block drc stage, and the sign-off's share of lock, abutment, routed, liberty, rebuilt and goals |
+| kit reference flops | the sign-off's share of its side_by_side_* benches |
+| planted faults | the sign-off's share of faults |
+| characterisation | the corners of runs.csv (two) × Σ over the nine cells of (fixed runs + searches × r) × t, with the fixed runs and searches of each cell a corner from its table list (`planned` in uptide.liberty) and r (transients a search) and t (CPU a transient) of the cell, or of its core when it is not drawn, from build/lib/runs.csv |
+| pin access | the stage's CPU over the cells it checked, times nine |
+| sign-off, per cell | the sign-off's share of drc, lvs, pex, lef, original, logic, arcs and spec but the side_by_side_* benches, over the library cells, times nine |
+
+The sign-off's build/signoff/uptide/report.json gives the seconds of each check and no time for a cell or a bench. The sign-off stage's CPU is therefore split over the checks in proportion to those seconds, and the spec check's share evenly over the benches of signoff/uptide.toml.
+
+The budget stage fails when a figure cannot be read (a missing file, column, report section or stage, a garbled number, or a stage that failed), and prints no figure for that part. It also fails when the projection is over 60 min and signoff/pending has no row `plan:budget:ci`, or when it is 60 min or less and that row still stands.
