@@ -370,7 +370,7 @@ class Levels(Constraints):
 
 def written_levels(limits, tmp_path):
     from uptide.liberty.__main__ import write_levels
-    table, levels, searches = Levels(limits).constraint_table("DE", "setup", "fall", (0, 1))
+    table, levels, searches, points = Levels(limits).constraint_table("DE", "setup", "fall", (0, 1))
     write_levels(tmp_path / "select_levels.csv", [dict(level, cell="cell", corner="typ") for level in levels])
     with open(tmp_path / "select_levels.csv", newline="") as handle:
         return table, list(csv.DictReader(handle))
@@ -396,13 +396,13 @@ def test_select_levels_hold_each_level_and_mark_the_worse(limits, written, tmp_p
 
 
 def test_select_search_where_q_must_not_move_is_a_cliff():
-    table, levels, searches = Levels({0: 0.2, 1: 0.3}).constraint_table("DE", "setup", "fall", (0, 1))
+    table, levels, searches, points = Levels({0: 0.2, 1: 0.3}).constraint_table("DE", "setup", "fall", (0, 1))
     assert len(searches) == 2 * len(CONSTRAINT) ** 2
     assert all(search.cliff for search in searches)
 
 
 def test_one_held_level_gives_no_select_rows():
-    table, levels, searches = Levels({None: 0.2}).constraint_table("D", "setup", "rise", (None,))
+    table, levels, searches, points = Levels({None: 0.2}).constraint_table("D", "setup", "rise", (None,))
     assert levels == [] and None not in sum(table, []) and len(searches) == len(CONSTRAINT) ** 2
 
 
@@ -473,7 +473,7 @@ def test_unknown_table_stops_the_task(monkeypatch, tmp_path):
     from uptide.liberty import __main__ as main
     monkeypatch.setattr(main, "bench_for", lambda *args: FakeBench())
     with pytest.raises(main.CharacterisationError, match="no bench for the table RESET_B_sideways_rise"):
-        main.task(("uptide_dfre_1", "RESET_B_sideways_rise", corners()[0], tmp_path, {}))
+        main.task(("uptide_dfre_1", "RESET_B_sideways_rise", corners()[0], tmp_path, {}, {}))
 
 
 def test_unknown_cell_stops_the_characteriser(capsys):
@@ -518,23 +518,24 @@ class FakeBench:
     def close(self):
         pass
 
-    def release_table(self, pin, kind):
+    def release_table(self, pin, kind, starts=None):
         self.transients += 9 * 3
         return [[0.1] * 3 for _ in range(3)], [searching.Result(0.1, 0.1, 0.09, 3, True, transients=3)
-                                               for _ in range(9)]
+                                               for _ in range(9)], {"values": {}, "slopes": {}}
 
-    def asynchronous_pulse_table(self, pin, case, recovery=None):
+    def asynchronous_pulse_table(self, pin, case, recovery=None, starts=None):
         self.recovery = (case, recovery)
         self.transients += 3 * 4
-        return [0.2] * 3, [searching.Result(0.2, 0.2, 0.19, 4, True, transients=4) for _ in range(3)]
+        return [0.2] * 3, [searching.Result(0.2, 0.2, 0.19, 4, True, transients=4) for _ in range(3)], \
+            {"values": {}, "slopes": {}}
 
 
 def test_recovery_job_counts_the_pulses_at_its_recovery(monkeypatch, tmp_path):
     from uptide.liberty import __main__ as main
     bench = FakeBench()
     monkeypatch.setattr(main, "bench_for", lambda *args: bench)
-    name, table, corner, result, transients, levels, counts, cpu = \
-        main.task(("uptide_dfre_1", "RESET_B_recovery_rise", corners()[0], tmp_path, {}))
+    name, table, corner, result, transients, levels, counts, cpu, points = \
+        main.task(("uptide_dfre_1", "RESET_B_recovery_rise", corners()[0], tmp_path, {}, {}))
     assert bench.recovery == ("recovery", [[0.1] * 3 for _ in range(3)])
     assert set(result) == {"RESET_B_recovery_rise", "RESET_B_width_recovery"}
     assert transients == 39 == sum(counts) and counts == [3] * 9 + [4] * 3
@@ -562,7 +563,7 @@ class Releases:
 @pytest.mark.parametrize("kind, cliff", [("recovery", 0.12), ("removal", -0.1), ("removal", 0.17)])
 def test_release_is_written_one_guard_past_the_passing_end(kind, cliff):
     bench = Releases({kind: cliff})
-    table, searches = bench.release_table("RESET_B", kind)
+    table, searches, points = bench.release_table("RESET_B", kind)
     assert len(searches) == 9 and all(search.cliff and search.runs <= searching.CAP for search in searches)
     for search in searches:
         row, column = (CONSTRAINT.index(float(word)) for word in search.where.split()[4::4][:2])
@@ -575,7 +576,7 @@ def test_release_is_written_one_guard_past_the_passing_end(kind, cliff):
 
 
 def test_release_search_that_never_fails_stops_with_its_point():
-    bench = Releases({"removal": -10.0})
+    bench = Releases({"removal": -1e6})
     with pytest.raises(searching.SearchError, match="uptide_dfre_1 RESET_B removal at 0.0186 ns RESET_B and "
                                                     "0.0186 ns clock slew: no limit within the cap of 16 runs"):
         bench.release_table("RESET_B", "removal")
@@ -642,7 +643,7 @@ def test_pulse_width_is_the_largest_case_in_any_order(limits, tmp_path):
     recovery = [[0.1 * (row + 1) + 0.01 * column for column in range(3)] for row in range(3)]
     data = {}
     for case in CASES:
-        data[f"RESET_B_width_{case}"], searches = bench.asynchronous_pulse_table("RESET_B", case, recovery)
+        data[f"RESET_B_width_{case}"], searches, points = bench.asynchronous_pulse_table("RESET_B", case, recovery)
         assert all(search.runs <= searching.CAP for search in searches)
     assert [point for case, point in bench.recoveries if case == "recovery"] == pytest.approx([0.1, 0.21, 0.32])
     widths, rows = pulse_widths(data, "RESET_B", "cell typ")

@@ -5,13 +5,14 @@ import re
 import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from uptide.cells import table as cells
 from uptide.liberty import writer
 from uptide.liberty.asynchronous import CASES, pulse_widths
 from uptide.liberty.bench import asserted
+from uptide.liberty.constraint import Starts
 from uptide.liberty.flop import CONSTRAINT, LOADS, SLEWS, Flop
 from uptide.liberty.search import SearchError
 from uptide.liberty.spice import ROOT, SimulationError, corners
@@ -116,11 +117,12 @@ def settle_task(job):
 
 
 def task(job):
-    """One table in one ngspice process, in its own folder."""
-    name, table, corner, folder, settled = job
+    """One table in one ngspice process, in its own folder. `starts` holds, for each table
+    that the job writes, the values of earlier tables that its searches start from."""
+    name, table, corner, folder, settled, starts = job
     started = cpu()
     bench = bench_for(name, corner, folder, settled)
-    levels, searches = [], []
+    levels, searches, points = [], [], {}
     try:
         arc = re.fullmatch(r"(\w+)_to_q_(\d+)", table)
         width = re.fullmatch(rf"(\w+)_width_({'|'.join(CASES)})", table)
@@ -131,26 +133,31 @@ def task(job):
         elif table == "pins":
             result = {"pins": bench.pins(), "leakage": bench.leakage()}
         elif table in ("width_high", "width_low"):
-            widths, searches = bench.pulse_table(1 if table == "width_high" else 0)
+            widths, searches, points[table] = bench.pulse_table(1 if table == "width_high" else 0,
+                                                                 starts.get(table))
             result = {table: widths}
         elif arc:
             slew = SLEWS[int(arc.group(2))]
             result = {table: [bench.asynchronous_to_q(arc.group(1), slew, load) for load in LOADS]}
         elif width:
-            widths, searches = bench.asynchronous_pulse_table(width.group(1), width.group(2))
+            widths, searches, points[table] = bench.asynchronous_pulse_table(width.group(1), width.group(2),
+                                                                             starts=starts.get(table))
             result = {table: widths}
         elif constraint and constraint.group(2) in ("recovery", "removal"):
             pin, kind = constraint.group(1), constraint.group(2)
-            values, searches = bench.release_table(pin, kind)
+            values, searches, points[table] = bench.release_table(pin, kind, starts.get(table))
             result = {table: values}
             if kind == "recovery":
-                widths, more = bench.asynchronous_pulse_table(pin, "recovery", values)
+                pulses = f"{pin}_width_recovery"
+                widths, more, points[pulses] = bench.asynchronous_pulse_table(pin, "recovery", values,
+                                                                              starts.get(pulses))
                 searches += more
-                result[f"{pin}_width_recovery"] = widths
+                result[pulses] = widths
         elif constraint:
             pin, kind, edge = constraint.groups()
             helds = (0, 1) if pin in bench.selects else (None,)
-            values, levels, searches = bench.constraint_table(pin, kind, edge, helds)
+            values, levels, searches, points[table] = bench.constraint_table(pin, kind, edge, helds,
+                                                                             starts.get(table))
             result = {table: values}
         else:
             raise CharacterisationError(f"{name}: no bench for the table {table}")
@@ -158,7 +165,70 @@ def task(job):
         bench.close()
     write_trace(Path(folder) / "searches.csv", searches)
     counts = [search.transients for search in searches]
-    return name, table, corner.name, result, bench.transients, levels, counts, cpu() - started
+    return name, table, corner.name, result, bench.transients, levels, counts, cpu() - started, points
+
+
+def searched(table):
+    """Tables whose points are searched, and so may start from earlier tables."""
+    return "width" in table or bool(CONSTRAINT_TABLE.fullmatch(table))
+
+
+def written(table):
+    """Tables that the job of `table` writes."""
+    found = CONSTRAINT_TABLE.fullmatch(table)
+    if found and found.group(2) == "recovery":
+        return [table, f"{found.group(1)}_width_recovery"]
+    return [table]
+
+
+def reference_corner(chosen):
+    """The corner that the others start from: the typical one where it is run."""
+    return next((corner for corner in chosen if corner.process == "tt"), None)
+
+
+def earlier(row, table, corner, reference, names, lists):
+    """Jobs (cell, table, corner) whose values the job starts from: the same table at the
+    reference corner, else the same table of the cell whose core this one shares, where
+    that cell is characterised in this run."""
+    if not searched(table):
+        return []
+    if reference is not None and corner.name != reference.name:
+        return [(row.name, table, reference.name)]
+    if row.core in names and table in lists[row.core]:
+        return [(row.core, table, corner.name)]
+    return []
+
+
+def ratios(here, there):
+    """Settled CLK to Q at one corner over another, at each constraint clock slew, the mean of
+    the two Q edges."""
+    found = {}
+    for slew in CONSTRAINT:
+        pairs = [(here.get((slew, edge)), there.get((slew, edge))) for edge in EDGES]
+        if any(mine is None or theirs is None or theirs <= 0 for mine, theirs in pairs):
+            raise CharacterisationError(f"no settled CLK to Q at {slew} ns to scale one corner by another")
+        found[slew] = sum(mine / theirs for mine, theirs in pairs) / len(pairs)
+    return found
+
+
+def starts_for(job, after, points, settled):
+    """Starts of every table that a job writes, from the points of the jobs it follows."""
+    name, table, corner_name = job
+    found = {}
+    for written_table in written(table):
+        starts = Starts()
+        for cell, _, other in after:
+            data = points.get((cell, written_table, other))
+            if data is None:
+                raise CharacterisationError(f"{name} {written_table} at {corner_name}: no values of "
+                                            f"{cell} at {other} to start from")
+            if cell == name:
+                starts.typical, starts.slopes = data["values"], data["slopes"]
+                starts.ratio = ratios(settled[(name, corner_name)], settled[(name, other)])
+            else:
+                starts.core = data["values"]
+        found[written_table] = starts
+    return found
 
 
 def write_trace(path, searches):
@@ -228,7 +298,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uptide.liberty", description="Characterise the cells")
     parser.add_argument("--cell", action="append", help="cell of the cell table (default: every drawn cell)")
     parser.add_argument("--corner", action="append", help="corner name (default: every corner of the limits)")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--out", default=str(ROOT / "lib"))
     args = parser.parse_args(argv)
     chosen = [corner for corner in corners() if not args.corner or corner.name in args.corner]
@@ -249,6 +319,8 @@ def main(argv=None):
               for row in rows for corner in chosen}
     data = {key: {} for key in counts}
     levels = []
+    reference = reference_corner(chosen)
+    names = [row.name for row in rows]
     try:
         with ProcessPoolExecutor(max_workers=args.workers) as pool:
             settled = {}
@@ -258,19 +330,48 @@ def main(argv=None):
                 counts[(name, corner_name)]["transients"] += transients
                 counts[(name, corner_name)]["cpu"] += seconds
                 print(f"{name} {corner_name} settled CLK to Q: {transients} transients", flush=True)
-            # the longest tables first, so the last workers do not wait on one
-            jobs = [(row.name, table, corner, runs / corner.name / row.name / table, settled[(row.name, corner.name)])
-                    for row in rows for corner in chosen for table in lists[row.name]]
-            jobs.sort(key=lambda job: not (job[1].startswith("DE") or "_recovery_" in job[1]))
-            for name, table, corner_name, result, transients, found, searches, seconds in pool.map(task, jobs):
-                key = (name, corner_name)
-                data[key].update(result)
-                counts[key]["transients"] += transients
-                counts[key]["searches"] += searches
-                counts[key]["cpu"] += seconds
-                levels += [dict(level, cell=name, corner=corner_name) for level in found]
-                print(f"{name} {corner_name} {table}: {transients} transients", flush=True)
-    except (SimulationError, SearchError) as error:
+
+            # A job waits for the jobs it starts from. What it starts from is fixed by the
+            # cell table and the corners, never by which worker ends first, so a run gives
+            # the same Liberty every time. Searched tables go first, the longest first, so
+            # that the corners that wait on them are not left for last.
+            waits = {}
+            for row in rows:
+                for corner in chosen:
+                    for table in lists[row.name]:
+                        waits[(row.name, table, corner.name)] = earlier(row, table, corner, reference, names,
+                                                                       lists)
+            order = {key: index for index, key in enumerate(waits)}
+            corner_of = {corner.name: corner for corner in chosen}
+
+            def priority(key):
+                return (not searched(key[1]), not (key[1].startswith("DE") or "_recovery_" in key[1]), order[key])
+
+            points, finished, running = {}, set(), {}
+            left = sorted(waits, key=priority)
+            while left or running:
+                ready = [key for key in left if all(before in finished for before in waits[key])]
+                for key in ready[:max(0, args.workers - len(running))]:
+                    left.remove(key)
+                    name, table, corner_name = key
+                    job = (name, table, corner_of[corner_name], runs / corner_name / name / table,
+                           settled[(name, corner_name)], starts_for(key, waits[key], points, settled))
+                    running[pool.submit(task, job)] = key
+                if not running:
+                    raise CharacterisationError("jobs wait on each other: " + ", ".join(" ".join(key) for key in left))
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in sorted(done, key=lambda future: order[running[future]]):
+                    key = running.pop(future)
+                    name, table, corner_name, result, transients, found, searches, seconds, made = future.result()
+                    finished.add(key)
+                    points.update({(name, written_table, corner_name): data for written_table, data in made.items()})
+                    data[(name, corner_name)].update(result)
+                    counts[(name, corner_name)]["transients"] += transients
+                    counts[(name, corner_name)]["searches"] += searches
+                    counts[(name, corner_name)]["cpu"] += seconds
+                    levels += [dict(level, cell=name, corner=corner_name) for level in found]
+                    print(f"{name} {corner_name} {table}: {transients} transients", flush=True)
+    except (SimulationError, SearchError, CharacterisationError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1
     Path(args.out).mkdir(parents=True, exist_ok=True)
@@ -290,6 +391,10 @@ def main(argv=None):
         return 1
     runs.mkdir(parents=True, exist_ok=True)
     write_runs(runs / "runs.csv", counts)
+    order = {corner.name: index for index, corner in enumerate(chosen)}
+    levels.sort(key=lambda level: (names.index(level["cell"]), order[level["corner"]], level["pin"], level["kind"],
+                                   level["edge"], CONSTRAINT.index(level["data_slew"]),
+                                   CONSTRAINT.index(level["clock_slew"]), level["held"]))
     write_levels(runs / "select_levels.csv", levels)
     write_widths(runs / "async_widths.csv", widths)
     print(f"characterisation took {time.time() - started:.0f} s of wall time")

@@ -3,12 +3,13 @@ import math
 from uptide.liberty import search as searching
 from uptide.liberty.bench import (CONSTRAINT, CONSTRAINT_STEP, LOAD_HIGH, LOADED, OPEN_SETTLE, PREPARE,
                                     PREPARE_LEAD, PUSH_OUT, RAIL, START, asserted, forced, settle)
-from uptide.liberty.constraint import ORDER, predict
-from uptide.liberty.pulse import FIRST_STEP, FIRST_WIDTH
+from uptide.liberty.constraint import FIRST_STEP_SHARE, ORDER, predict, start
+from uptide.liberty.pulse import width_start
 from uptide.liberty.spice import SimulationError
 from uptide.liberty.waves import FAST, RAMP
 
 RELEASES = {"recovery": "setup", "removal": "hold"}  # the constraint each one is placed like
+FIRST_RELEASE = {"recovery": 0.8, "removal": 0.2}  # share of the settled CLK to Q at a table's first point
 CASES = ("recovery", "clock_low", "clock_high")  # how a pulse of the pin ends
 
 
@@ -132,16 +133,20 @@ class AsynchronousPins:
             return loaded and values["delay"] / ns <= PUSH_OUT * settled, None
         return measure
 
-    def release_table(self, name, kind):
-        """3 by 3 table (pin slew by clock slew) of recovery or removal, with the searches."""
+    def release_table(self, name, kind, starts=None):
+        """3 by 3 table (pin slew by clock slew) of recovery or removal, with the searches and
+        the passing end of each for the tables that start from this one."""
         table = [[None] * len(CONSTRAINT) for _ in CONSTRAINT]
         found, searches = {}, []
         scale = max(delay for (slew, _), delay in self.settled.items() if slew == CONSTRAINT[0])
         for row, column in ORDER:
             data_slew, clock_slew = CONSTRAINT[row], CONSTRAINT[column]
             where = f"{self.row.name} {name} {kind} at {data_slew} ns {name} and {clock_slew} ns clock slew"
-            guess, step = predict(found, row, column, RELEASES[kind], scale)
-            step = min(step, 0.9 * searching.guard(guess))
+            begun, _ = start(starts, None, None, found, (row, column), clock_slew)
+            if begun or found:
+                guess, step = begun or predict(found, row, column, RELEASES[kind], scale)
+            else:
+                guess, step = FIRST_RELEASE[kind] * scale, FIRST_STEP_SHARE * scale
             before = self.transients
             result = searching.find(self.release_measure(name, kind, data_slew, clock_slew), guess, step, where,
                                     cliff=True)
@@ -149,7 +154,7 @@ class AsynchronousPins:
             searches.append(result)
             found[(row, column)] = result.passing
             table[row][column] = result.value
-        return table, searches
+        return table, searches, {"values": {None: found}, "slopes": {}}
 
     # PULSE WIDTH
 
@@ -223,17 +228,14 @@ class AsynchronousPins:
             return reached and kept, None
         return measure
 
-    def asynchronous_pulse_table(self, name, case, recovery=None):
-        """Least pulse of the pin in one case on each constraint slew, with the searches. The
-        recovery case is released at the diagonal of the recovery table."""
-        widths, searches = [], []
+    def asynchronous_pulse_table(self, name, case, recovery=None, starts=None):
+        """Least pulse of the pin in one case on each constraint slew, with the searches and
+        the passing end of each above its bound. The recovery case is released at the
+        diagonal of the recovery table."""
+        widths, searches, found = [], [], {}
         for index, slew in enumerate(CONSTRAINT):
             bound = self.formable(slew)
-            if widths:
-                guess = max(widths[-1], bound + searching.guard(bound) / 2)
-                step = 0.9 * searching.guard(guess)
-            else:
-                guess, step = max(FIRST_WIDTH, bound + FIRST_STEP), FIRST_STEP
+            guess, step = width_start(starts, found, widths, index, bound)
             where = f"{self.row.name} {name} pulse, {case.replace('_', ' ')}, at {slew} ns"
             point = recovery[index][index] if case == "recovery" else None
             before = self.transients
@@ -242,7 +244,8 @@ class AsynchronousPins:
             result.transients = self.transients - before
             searches.append(result)
             widths.append(result.value)
-        return widths, searches
+            found[(index,)] = result.passing - bound
+        return widths, searches, {"values": {None: found}, "slopes": {}}
 
 
 def largest(cases, where):

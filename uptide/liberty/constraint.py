@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass, field
 
 from uptide.liberty import search as searching
 from uptide.liberty.bench import (CONSTRAINT, CONSTRAINT_STEP, LOAD_HIGH, LOADED, OPEN_SETTLE, PREPARE,
@@ -13,9 +14,10 @@ from uptide.liberty.waves import FAST, RAMP
 ROOTS = [math.sqrt(slew) for slew in CONSTRAINT]
 SLOPES = {"setup": (0.3, -0.25), "hold": (-0.3, 0.25)}  # data axis, clock axis
 # The first point of a table starts on the passing side, so that its search walks down
-# to the largest crossing and not into a pocket that passes below a failing hump
-FIRST_GUESS = {"setup": 0.8, "hold": 0.2}  # share of the settled CLK to Q
-FIRST_STEP = 0.2  # share of the settled CLK to Q
+# to the largest crossing and not into a pocket that passes below a failing hump. The
+# drawn cells set up in 1.4 to 1.9 times the settled CLK to Q at the fastest point.
+FIRST_GUESS = {"setup": 2.0, "hold": 0.2}  # share of the settled CLK to Q
+FIRST_STEP_SHARE = 0.2  # share of the settled CLK to Q
 ORDER = [(0, 0), (0, 1), (1, 0), (1, 1), (0, 2), (2, 0), (1, 2), (2, 1), (2, 2)]
 
 
@@ -38,7 +40,7 @@ def along(values, row, column, axis, kind):
 def predict(values, row, column, kind, settled):
     """First run and bracket step of a point from the points already found."""
     if not values:
-        return FIRST_GUESS[kind] * settled, FIRST_STEP * settled
+        return FIRST_GUESS[kind] * settled, FIRST_STEP_SHARE * settled
     corner = (row - 1, column - 1)
     if row and column and {(row - 1, column), (row, column - 1), corner} <= values.keys():
         guess = values[(row - 1, column)] + values[(row, column - 1)] - values[corner]
@@ -50,6 +52,93 @@ def predict(values, row, column, kind, settled):
             guess, move = found
             return guess, max(0.01, 0.25 * move)
     raise searching.SearchError(f"no point found next to ({row}, {column})")
+
+
+# CONTINUATION
+# A table starts from one searched before it in the same run: the slow corner from the
+# typical one, scaled by the ratio of their settled CLK to Q, a second held level from
+# the first, and a cell from the cell whose core it shares. A point with its three
+# neighbours known starts from the table's own slew model plus the reference table's
+# departure from that model at the point, and a point that extends an axis from the
+# point before it plus the reference table's change along the axis.
+SHARE = 0.25  # of the distance a start is carried, as its first bracket step
+FIRST_SHARE = 0.5  # the same for a first point, which the settled ratio alone carries
+STEP_LEAST = 0.003  # ns
+
+
+@dataclass
+class Starts:
+    """Values of earlier tables that a table starts from, keyed by held level and point."""
+    typical: dict = field(default_factory=dict)  # the same table at the typical corner
+    slopes: dict = field(default_factory=dict)  # its final slopes, per ns of offset
+    ratio: dict = field(default_factory=dict)  # clock slew: settled CLK to Q here over the typical corner's
+    core: dict = field(default_factory=dict)  # the same table of the cell whose core this one shares
+
+
+def corners_of(point):
+    """The three neighbours that the slew model adds for a point of a 3 by 3 table."""
+    if len(point) != 2 or not point[0] or not point[1]:
+        return None
+    row, column = point
+    return (row - 1, column), (row, column - 1), (row - 1, column - 1)
+
+
+def before_on_axis(point):
+    """The point before `point` on the axis it extends."""
+    if len(point) == 1:
+        return (point[0] - 1,) if point[0] else None
+    row, column = point
+    if row and column:
+        return None
+    if row:
+        return row - 1, column
+    return (row, column - 1) if column else None
+
+
+def carried(found, reference, point, scale=1.0, axes=True):
+    """Start (guess, step) of `point` from a reference table, with the reference's changes
+    multiplied by `scale`. Returns None where the points it needs are not known, and for a
+    point that extends an axis unless `axes`."""
+    known = [place for place in found if place in reference]
+    if point not in reference or any(not math.isfinite(reference[place]) for place in known + [point]):
+        return None
+    if not known:
+        guess = reference[point] * scale
+        return guess, max(STEP_LEAST, FIRST_SHARE * abs(guess - reference[point]))
+    three = corners_of(point)
+    if three and all(place in known for place in three):
+        own = found[three[0]] + found[three[1]] - found[three[2]]
+        theirs = reference[three[0]] + reference[three[1]] - reference[three[2]]
+        guess = own + scale * (reference[point] - theirs)
+        return guess, max(STEP_LEAST, SHARE * abs(guess - own))
+    previous = before_on_axis(point)
+    if not axes or previous not in known:
+        return None
+    guess = found[previous] + scale * (reference[point] - reference[previous])
+    return guess, max(STEP_LEAST, SHARE * abs(guess - found[previous]))
+
+
+def start(starts, held, first, found, point, clock_slew):
+    """Start and known slope of one search from the earlier tables, else (None, None) for the
+    slew model. `first` holds the first held level's values, which a second level starts
+    from where a point has its three neighbours."""
+    if starts is not None and held in starts.typical:
+        ratio = starts.ratio.get(clock_slew)
+        if ratio is None or not math.isfinite(ratio) or ratio <= 0:
+            raise searching.SearchError(f"no settled ratio of the corners at {clock_slew} ns")
+        begun = carried(found, starts.typical[held], point, ratio)
+        if begun:
+            slope = starts.slopes.get(held, {}).get(point)
+            return begun, None if slope is None else slope / ratio
+    if first is not None and found:
+        begun = carried(found, first, point, axes=False)
+        if begun:
+            return begun, None
+    if starts is not None and held in starts.core:
+        begun = carried(found, starts.core[held], point)
+        if begun:
+            return begun, None
+    return None, None
 
 
 class Constraints:
@@ -162,9 +251,10 @@ class Constraints:
                                   f"after {data}")
         return delay
 
-    def constraint_table(self, pin, kind, edge, helds):
+    def constraint_table(self, pin, kind, edge, helds, starts=None):
         """3 by 3 table (data slew by clock slew) of the least offset, the worse of the held
-        levels, each level's offset at every point searched at more than one, and the searches."""
+        levels, each level's offset at every point searched at more than one, the searches,
+        and the passing end and slope of every search for the tables that start from this one."""
         table = [[None] * len(CONSTRAINT) for _ in CONSTRAINT]
         levels, searches = [], []
         found = {held: {} for held in helds}
@@ -173,20 +263,24 @@ class Constraints:
         for row, column in ORDER:
             data_slew, clock_slew = CONSTRAINT[row], CONSTRAINT[column]
             values = []
-            for held in helds:
+            for index, held in enumerate(helds):
                 where = (f"{self.row.name} {pin} {kind} {edge}" + (f" held {held}" if held is not None else "")
                          + f" at {data_slew} ns data and {clock_slew} ns clock slew")
                 expect, loaded = self.expected(pin, kind, edge, held)
                 cliff = expect == loaded
-                guess, step = predict(found[held], row, column, kind, scale)
-                near = [slopes[held][point] for point in ((row - 1, column), (row, column - 1))
-                        if slopes[held].get(point) is not None]
-                slope = sum(near) / len(near) if near else None
+                first = found[helds[0]] if index else None
+                begun, slope = start(starts, held, first, found[held], (row, column), clock_slew)
+                guess, step = begun or predict(found[held], row, column, kind, scale)
+                if slope is None:
+                    near = [slopes[held][point] for point in ((row - 1, column), (row, column - 1))
+                            if slopes[held].get(point) is not None]
+                    slope = sum(near) / len(near) if near else None
                 measure = self.constraint_measure(pin, kind, edge, held, data_slew, clock_slew)
-                if cliff:
-                    step = min(step, 0.9 * searching.guard(guess))
+                threshold = None
+                if not cliff:
+                    threshold = (PUSH_OUT - 1) * self.settled_for(pin, kind, edge, held, clock_slew)
                 before = self.transients
-                result = searching.find(measure, guess, step, where, cliff=cliff, slope=slope)
+                result = searching.find(measure, guess, step, where, cliff=cliff, slope=slope, threshold=threshold)
                 result.transients = self.transients - before
                 searches.append(result)
                 found[held][(row, column)] = result.passing
@@ -198,7 +292,7 @@ class Constraints:
                             "clock_slew": clock_slew, "held": held, "value": value,
                             "written": value == table[row][column]} for held, value in zip(helds, values)]
         levels.sort(key=lambda level: (CONSTRAINT.index(level["data_slew"]), CONSTRAINT.index(level["clock_slew"])))
-        return table, levels, searches
+        return table, levels, searches, {"values": found, "slopes": slopes}
 
 
 def worse(values, point):

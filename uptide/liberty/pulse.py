@@ -1,10 +1,28 @@
 from uptide.liberty import search as searching
+from uptide.liberty.constraint import start
 from uptide.liberty.bench import CONSTRAINT, CONSTRAINT_STEP, LOAD_HIGH, LOADED, PREPARE, PREPARE_LEAD, RAIL, START
 from uptide.liberty.spice import SimulationError
 from uptide.liberty.waves import FAST, RAMP
 
 FIRST_WIDTH = 0.15  # ns, the first run at the fastest slew
 FIRST_STEP = 0.05  # ns
+
+
+def width_start(starts, found, widths, index, bound):
+    """First run and step of a pulse-width search. Widths are carried from table to table as
+    the part above `bound`, the narrowest pulse that the ramps form, since the ramps do not
+    scale with the corner. Where the reference table's width lay within a guard of its
+    bound, the search starts just above the bound, where the ramps alone set the width."""
+    floor = bound + searching.guard(bound) / 2
+    margin = starts.typical.get(None, {}).get((index,)) if starts is not None else None
+    if index and margin is not None and margin <= searching.guard(bound):
+        return floor, searching.guard(floor)
+    begun, _ = start(starts, None, None, found, (index,), CONSTRAINT[index])
+    if begun:
+        return max(bound + begun[0], floor), begun[1]
+    if widths:
+        return max(widths[-1], floor), searching.guard(floor)
+    return max(FIRST_WIDTH, bound + FIRST_STEP), FIRST_STEP
 
 
 class PulseWidth:
@@ -59,20 +77,18 @@ class PulseWidth:
             return passed, None
         return measure
 
-    def pulse_table(self, level):
-        """Least CLK pulse at `level` on each constraint slew, with the searches."""
-        widths, searches = [], []
-        for clock_slew in CONSTRAINT:
+    def pulse_table(self, level, starts=None):
+        """Least CLK pulse at `level` on each constraint slew, with the searches and the
+        passing end of each above its bound."""
+        widths, searches, found = [], [], {}
+        for index, clock_slew in enumerate(CONSTRAINT):
             bound = self.formable(clock_slew)
-            if widths:
-                guess = max(widths[-1], bound + searching.guard(bound) / 2)
-                step = 0.9 * searching.guard(guess)
-            else:
-                guess, step = max(FIRST_WIDTH, bound + FIRST_STEP), FIRST_STEP
+            guess, step = width_start(starts, found, widths, index, bound)
             where = f"{self.row.name} CLK {'high' if level else 'low'} pulse at {clock_slew} ns"
             before = self.transients
             result = searching.find(self.pulse_measure(level, clock_slew), guess, step, where, cliff=True)
             result.transients = self.transients - before
             searches.append(result)
             widths.append(result.value)
-        return widths, searches
+            found[(index,)] = result.passing - bound
+        return widths, searches, {"values": {None: found}, "slopes": {}}
