@@ -59,14 +59,14 @@ def test_name_listed_twice_fails():
         rows((DFE, row("uptide_dfre_1"), DFE))
 
 
-@pytest.mark.parametrize("core", ["uptide_dfe_2", "nokit_dfe_1"])
-def test_core_that_is_no_other_cell_fails(core):
-    changed = replace(row("uptide_dfe_2"), core=core)
+@pytest.mark.parametrize("followed", ["uptide_dfe_2", "nokit_dfe_1"])
+def test_following_a_cell_that_is_no_other_cell_fails(followed):
+    changed = replace(row("uptide_dfe_2"), follows=followed)
     others = tuple(changed if cell.name == "uptide_dfe_2" else cell for cell in table.TABLE)
-    with pytest.raises(CellTableError, match=f"uptide_dfe_2: core {core} is no other cell"):
+    with pytest.raises(CellTableError, match=f"uptide_dfe_2: it follows {followed}, which is no other cell"):
         rows(others)
 
 
-def test_every_core_of_the_table_is_a_central_cell():
+def test_every_followed_cell_is_a_central_cell():
     central = {cell.name for cell in table.TABLE if cell.release == "first, central"}
-    assert {cell.core for cell in table.TABLE if cell.core} <= central
+    assert {cell.follows for cell in table.TABLE if cell.follows} <= central

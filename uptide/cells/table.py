@@ -39,7 +39,7 @@ class Cell:
     asynchronous: tuple = ()
     both: str = None  # Q with clear and preset both asserted (L or H)
     scan: tuple = ()  # (scan enable, scan input)
-    core: str = None  # a cell of the table with the same latches, whose searches start this one's
+    follows: str = None  # a cell characterised before it whose tables start its searches (same latches or same input stages)
     drawn: bool = False
     signals: tuple = field(init=False)
     inputs: tuple = field(init=False)
@@ -193,30 +193,30 @@ TABLE = (
          ("sg13g2_mux2_1", "sg13g2_dfrbpq_1"), drawn=True),
     Cell("uptide_dfre_1", "D flip-flop with data enable and active-low reset.",
          ("CLK", "D", "DE", "RESET_B", "Q", "VDD", "VSS"), ENABLE, "first, central",
-         ("sg13g2_mux2_1", "sg13g2_dfrbpq_1"), asynchronous=RESET, drawn=True),
+         ("sg13g2_mux2_1", "sg13g2_dfrbpq_1"), asynchronous=RESET, follows="uptide_dfe_1", drawn=True),
     Cell("uptide_dfs_1", "D flip-flop with active-low set.",
          ("CLK", "D", "SET_B", "Q", "VDD", "VSS"), "D", "first, central",
          ("sg13g2_inv_1", "sg13g2_dfrbpq_1", "sg13g2_inv_1"), asynchronous=SET, drawn=True),
     Cell("uptide_sdfre_1", "Scan D flip-flop with data enable and active-low reset.",
          ("CLK", "D", "DE", "SE", "SI", "RESET_B", "Q", "VDD", "VSS"), SCAN_ENABLE, "first, central",
          ("sg13g2_mux2_1", "sg13g2_sdfrbpq_1"), asynchronous=RESET, scan=("SE", "SI"),
-         core="uptide_dfre_1"),
+         follows="uptide_dfre_1"),
     Cell("uptide_dfe_2", "Positive-edge D flip-flop with data enable.",
          ("CLK", "D", "DE", "Q", "VDD", "VSS"), ENABLE, "first",
-         ("sg13g2_mux2_1", "sg13g2_dfrbpq_2"), core="uptide_dfe_1"),
+         ("sg13g2_mux2_1", "sg13g2_dfrbpq_2"), follows="uptide_dfe_1"),
     Cell("uptide_dfre_2", "D flip-flop with data enable and active-low reset.",
          ("CLK", "D", "DE", "RESET_B", "Q", "VDD", "VSS"), ENABLE, "first",
-         ("sg13g2_mux2_1", "sg13g2_dfrbpq_2"), asynchronous=RESET, core="uptide_dfre_1"),
+         ("sg13g2_mux2_1", "sg13g2_dfrbpq_2"), asynchronous=RESET, follows="uptide_dfre_1"),
     Cell("uptide_dfse_1", "D flip-flop with data enable and active-low set.",
          ("CLK", "D", "DE", "SET_B", "Q", "VDD", "VSS"), ENABLE, "first",
          ("sg13g2_mux2_1", "sg13g2_inv_1", "sg13g2_dfrbpq_1", "sg13g2_inv_1"), asynchronous=SET,
-         core="uptide_dfs_1"),
+         follows="uptide_dfs_1"),
     Cell("uptide_sdfe_1", "Scan D flip-flop with data enable.",
          ("CLK", "D", "DE", "SE", "SI", "Q", "VDD", "VSS"), SCAN_ENABLE, "first",
-         ("sg13g2_sdfrbpq_1", "sg13g2_mux2_1"), scan=("SE", "SI"), core="uptide_dfe_1"),
+         ("sg13g2_sdfrbpq_1", "sg13g2_mux2_1"), scan=("SE", "SI"), follows="uptide_dfe_1"),
     Cell("uptide_dfr_4", "D flip-flop with active-low reset.",
          ("CLK", "D", "RESET_B", "Q", "VDD", "VSS"), "D", "first",
-         ("sg13g2_dfrbpq_2", "sg13g2_buf_4"), asynchronous=RESET, core="uptide_dfre_1"),
+         ("sg13g2_dfrbpq_2", "sg13g2_buf_4"), asynchronous=RESET, follows="uptide_dfre_1"),
     Cell("uptide_dfrs_1", "D flip-flop with active-low reset and set.",
          ("CLK", "D", "RESET_B", "SET_B", "Q", "VDD", "VSS"), "D", "next",
          ("sg13g2_sdfbbp_1",), asynchronous=RESET + SET, both="L"),
@@ -242,8 +242,9 @@ def rows(table=TABLE, cdl_folder=CDL):
         seen.add(cell.name)
         check(cell, cdl_folder)
     for cell in table:
-        if cell.core is not None and (cell.core == cell.name or cell.core not in seen):
-            raise CellTableError(f"cell table, {cell.name}: core {cell.core} is no other cell of the table")
+        if cell.follows is not None and (cell.follows == cell.name or cell.follows not in seen):
+            raise CellTableError(f"cell table, {cell.name}: it follows {cell.follows}, which is no other cell "
+                                 "of the table")
     return table
 
 

@@ -188,14 +188,14 @@ def reference_corner(chosen):
 
 def earlier(row, table, corner, reference, names, lists):
     """Jobs (cell, table, corner) whose values the job starts from: the same table at the
-    reference corner, else the same table of the cell whose core this one shares, where
+    reference corner, else the same table of the cell that this one follows, where
     that cell is characterised in this run."""
     if not searched(table):
         return []
     if reference is not None and corner.name != reference.name:
         return [(row.name, table, reference.name)]
-    if row.core in names and table in lists[row.core]:
-        return [(row.core, table, corner.name)]
+    if row.follows in names and table in lists[row.follows]:
+        return [(row.follows, table, corner.name)]
     return []
 
 
@@ -226,7 +226,7 @@ def starts_for(job, after, points, settled):
                 starts.typical, starts.slopes = data["values"], data["slopes"]
                 starts.ratio = ratios(settled[(name, corner_name)], settled[(name, other)])
             else:
-                starts.core = data["values"]
+                starts.followed = data["values"]
         found[written_table] = starts
     return found
 

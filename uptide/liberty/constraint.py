@@ -57,7 +57,7 @@ def predict(values, row, column, kind, settled):
 # CONTINUATION
 # A table starts from one searched before it in the same run: the slow corner from the
 # typical one, scaled by the ratio of their settled CLK to Q, a second held level from
-# the first, and a cell from the cell whose core it shares. A point with its three
+# the first, and a cell from the cell it follows in the cell table. A point with its three
 # neighbours known starts from the table's own slew model plus the reference table's
 # departure from that model at the point, and a point that extends an axis from the
 # point before it plus the reference table's change along the axis.
@@ -72,7 +72,7 @@ class Starts:
     typical: dict = field(default_factory=dict)  # the same table at the typical corner
     slopes: dict = field(default_factory=dict)  # its final slopes, per ns of offset
     ratio: dict = field(default_factory=dict)  # clock slew: settled CLK to Q here over the typical corner's
-    core: dict = field(default_factory=dict)  # the same table of the cell whose core this one shares
+    followed: dict = field(default_factory=dict)  # the same table of the cell this one follows
 
 
 def corners_of(point):
@@ -134,8 +134,8 @@ def start(starts, held, first, found, point, clock_slew):
         begun = carried(found, first, point, axes=False)
         if begun:
             return begun, None
-    if starts is not None and held in starts.core:
-        begun = carried(found, starts.core[held], point)
+    if starts is not None and held in starts.followed:
+        begun = carried(found, starts.followed[held], point)
         if begun:
             return begun, None
     return None, None

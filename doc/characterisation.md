@@ -32,11 +32,11 @@ A constraint is the least offset at which CLK to Q stays within 5% of its settle
 
 Every point is one search (uptide/liberty/search.py):
 
-- The first run is placed by a slew model of the points already found (uptide/liberty/constraint.py). A constraint moves about linearly with the square root of either slew, so each axis is a straight line in the root of the slew, and the two axes add: a point with three neighbours takes the sum of its row and column neighbours less their common corner. Extended from the first two points of each axis of the 16 constraint tables committed at 84874a9, the root model put the slowest point of the first row and column within 4 to 165 ps, where a straight line in the slew missed by 52 to 1047 ps.
-- The points are searched in the order (0, 0), (0, 1), (1, 0), (1, 1), (0, 2), (2, 0), (1, 2), (2, 1), (2, 2), so that the last four have three neighbours. An axis with one point takes its slope from fixed values (0.3 ns per root ns along the data slew, 0.25 along the clock slew, with the sign of setup or hold). The first point of a table starts on the passing side, at 0.8 of the settled CLK to Q for setup and 0.2 for hold.
-- The second run is placed from the first run's push-out past the threshold and the slope of the neighbours' final brackets. The bracket then widens in doubling steps until one end passes and the other fails, and a run in which Q does not switch counts as a failing end.
-- Inside the bracket the search takes Illinois regula falsi on the push-out less its threshold. Two runs in a row that move the same end are followed by a bisection. Where the failing end has no push-out (Q did not switch, or the table is a cliff), it bisects.
-- It ends at a passing run whose push-out lies within 1 ps below the threshold, or within 1 ps of the next regula falsi point, or when the bracket is 1 ps wide. Where the failing end has no push-out it ends when the bracket is narrower than the guard of max(5 ps, 5%), and the guard is added to the passing end (design review R4).
+- The first run is placed by a slew model of the points already found (uptide/liberty/constraint.py), or from an earlier table (section "Starts from earlier tables"). A constraint moves about linearly with the square root of either slew, so each axis is a straight line in the root of the slew, and the two axes add: a point with three neighbours takes the sum of its row and column neighbours less their common corner. Extended from the first two points of each axis of the 16 constraint tables committed at 84874a9, the root model put the slowest point of the first row and column within 4 to 165 ps, where a straight line in the slew missed by 52 to 1047 ps.
+- The points are searched in the order (0, 0), (0, 1), (1, 0), (1, 1), (0, 2), (2, 0), (1, 2), (2, 1), (2, 2), so that the last four have three neighbours. An axis with one point takes its slope from fixed values (0.3 ns per root ns along the data slew, 0.25 along the clock slew, with the sign of setup or hold). The first point of a table that starts from nothing earlier starts on the passing side, at 2.0 times the settled CLK to Q for setup and 0.2 for hold. The drawn cells set up in 1.4 to 1.9 times the settled CLK to Q at that point, so the 0.8 of the first version started on the failing side once uptide_dfe_1 was resized.
+- Until one run passes and one fails, each run goes to the crossing that the runs so far predict: the line through the two runs nearest the threshold where both have a push-out, else the first run's push-out and the slope of the neighbours' final brackets. Without a push-out (Q did not switch, or the table is a cliff) the bracket widens, first by at most 0.9 of the guard, so that a good start closes a cliff in two runs, then by the start's own step, doubling. A run in which Q does not switch counts as a failing end.
+- Inside the bracket the search takes Illinois regula falsi on the logarithm of the push-out, less that of its threshold. The push-out bends sharply upward on the failing side of the crossing, and its logarithm is much closer to a straight line there. Each point aims at 0.5 ps of push-out below the threshold, the middle of the window that ends a search, and at least 0.5 ps of offset on the passing side of the predicted crossing. Two runs in a row that move the same end are followed by a bisection. Where the failing end has no push-out, it bisects.
+- It ends at a passing run whose push-out lies within 1 ps below the threshold, when the crossing predicted from the bracket lies within 1 ps below its passing end, or when the bracket is 1 ps wide. Where the failing end has no push-out it ends when the bracket is narrower than the guard of max(5 ps, 5%), and the guard is added to the passing end (design review R4).
 - A search has a cap of 16 runs and stops there with the table, the point and its bracket named (design review R11).
 
 On the two curves of design review R11 (tests/test_liberty.py), the search ends 0.2 to 2.3 ps on the passing side of the crossing, within its cap. On a curve whose push-out changes by 0.0125 ps per ps of offset it ends within 1 ps of push-out but 12 ps of offset from the crossing, which the tests list as a miss.
@@ -44,6 +44,32 @@ On the two curves of design review R11 (tests/test_liberty.py), the search ends 
 Push-out above the threshold need not fall steadily either. At the fastest point, hold of DE falling with a held 0 passes from -120 to -80 ps, fails by 1 to 3 ps of push-out from -60 to -20 ps and passes again from 0 ps at the typical corner, and at the slow corner it passes from -180 to -120 ps, fails from -100 to 0 ps and passes from 20 ps. These figures come from a sweep in 20 ps steps with the new bench (`constraint_measure` of uptide_dfe_1 at each corner and level). A first run inside such a passing pocket ends at its crossing, which is why the first point starts on the passing side, where the search walks down to the largest crossing. The later points still start from the slew model, and a pocket there is not seen. The hazard stands on signoff/pending as `plan:characterisation:push_out_humps`, with a test of it listed as a miss.
 
 DE is searched with D at the other value from the one held, for a held 0 and a held 1, at every point, and the worse is written (second review, S2).
+
+### Starts from earlier tables
+
+A characterisation run searches its tables in a fixed order of dependence, and a table starts its searches from values that an earlier table of the same run found:
+
+| table | starts from |
+|---|---|
+| any table at the slow corner | the same table at the typical corner, scaled by the ratio of the settled CLK to Q of the two corners at the point's clock slew |
+| the second held level of DE | the first level of the same table, at points with three known neighbours |
+| a cell that follows another in the cell table | the same table of that cell at the same corner |
+
+The start of a point with three known neighbours is the table's own slew model there plus the earlier table's departure from the same model at that point, scaled as above. A point that extends an axis starts from the point before it on the axis plus the earlier table's change along the axis, and a table's first point from the earlier table's value, scaled. The second held level takes its own slew model where a point extends an axis, and at its first point. Pulse-width tables carry the part of the width above the narrowest pulse that the ramps form, since the ramps do not scale with the corner, and where the earlier table's width lay within a guard of that bound the search starts just above it. At the slow corner each search also takes the typical search's final slope, divided by the ratio. A job waits for the jobs it starts from, so the values that a table starts from never depend on which worker ends first, and a run gives the same Liberty every time. No search starts from a committed Liberty file, because the rebuilt check compares the new files with those.
+
+The plan states two simpler rules, each slow point from the typical value scaled by the slow to typical ratio measured at the nearest known point, and each later point of the second level from the first level plus the gap at the nearest known point. We compared the rules on the tables of 7ec9391 (lib/ of that commit, and build/lib/select_levels.csv of the run of section Run count for the levels), predicting every point but the first of each table from the values the search order leaves known, with the settled ratio of uptide_dfe_1 (1.60, 1.42 and 1.46 at the three clock slews). The errors of the start against the value found, in ps:
+
+| start | points | mean | median | 90th percentile |
+|---|---|---|---|---|
+| slow corner, ratio at the nearest point | 192 | 48.3 | 31.1 | 93.3 |
+| slow corner, slew model of its own alone | 192 | 41.7 | 18.9 | 87.3 |
+| slow corner, as above | 192 | 24.8 | 11.4 | 56.6 |
+| second level, gap at the nearest point | 128 | 51.4 | 28.0 | 134.3 |
+| second level, as above | 128 | 20.1 | 12.0 | 52.6 |
+
+The ratio at the nearest point is poor because the slow to typical ratio of a constraint changes across the table (setup of DE rising with a held 0 on uptide_dfe_1 is 1.65 times typical at the fastest point and 2.44 times at a 0.51636 ns clock slew), and it is taken from a value that may lie near zero. uptide_dfre_1 follows uptide_dfe_1, whose clock, input, mux and master stages it repeats at the same widths. Its D and DE tables lay 1 to 2 ps from those of uptide_dfe_1 at the median in the Liberty files of 7ec9391, and within 38 ps everywhere.
+
+The search tests in tests/test_continuation.py run on push-out curves swept on the extracted uptide_dfe_1 by benches/push_out.py (setup of DE rising, a held 0 at both corners and a held 1 at the typical corner, 28 offsets around each of the 9 limits, in tests/cases/liberty/push_out/). On them the slow table takes 21 runs from the typical one where the typical table takes 31 from the slew model, the second level's slowest point takes 4 runs from a start 13 ps short where a start from the first level's value alone (206 against 407 ps) takes 8, and a search given one run less than it needs stops at its cap. The second case of design review R17 (71 and 331 ps) came from the cell before its resizing, and the swept curves are those of the current cell. A table run twice on the same netlist gives the same widths and runs.
 
 ### Held levels of DE
 
