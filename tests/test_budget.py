@@ -225,14 +225,14 @@ def test_missing_or_empty_runs_csv_fails(tmp_path):
         read_runs(tmp_path / "runs.csv")
 
 
-def test_cell_whose_core_was_not_characterised_fails(tmp_path):
+def test_cell_whose_followed_cell_was_not_characterised_fails(tmp_path):
     text = "".join(line for line in (CASES / "runs.csv").read_text().splitlines(keepends=True)
                    if not line.startswith("uptide_dfs_1"))
     (tmp_path / "runs.csv").write_text(text)
     found = parts_by_name(inputs(runs=tmp_path / "runs.csv"))
     assert found["characterisation"].error == "runs.csv: uptide_dfs_1 was not characterised in this run"
     measured, _ = read_runs(tmp_path / "runs.csv")
-    with pytest.raises(BudgetError, match="neither uptide_dfse_1 nor its core uptide_dfs_1 was characterised"):
+    with pytest.raises(BudgetError, match="neither uptide_dfse_1 nor uptide_dfs_1, which it follows, was characterised"):
         budget.source(budget.celltable.row("uptide_dfse_1"), measured)
 
 
@@ -255,8 +255,8 @@ def test_row_order_in_runs_csv_does_not_matter(tmp_path):
 
 
 @pytest.mark.parametrize("first, second", [("uptide_dfe_1", "uptide_dfs_1"), ("uptide_dfs_1", "uptide_dfe_1")])
-def test_each_cell_takes_the_figures_of_its_own_core_in_either_order(tmp_path, first, second):
-    # the two cores swap their rows, so every cell on them swaps its r and t
+def test_each_cell_takes_the_figures_of_the_cell_it_follows_in_either_order(tmp_path, first, second):
+    # the two measured cells swap their rows, so every cell that takes their figures swaps its r and t
     text = (CASES / "runs.csv").read_text()
     swapped = text.replace(first, "placeholder").replace(second, first).replace("placeholder", second)
     (tmp_path / "runs.csv").write_text(swapped)

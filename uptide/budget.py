@@ -175,14 +175,16 @@ def core_cells(table=celltable.TABLE):
 
 
 def source(row, measured):
-    """The measured cell whose runs per search and CPU per transient stand for this one."""
+    """The measured cell whose runs per search and CPU per transient stand for this one: the
+    cell itself, else the cell it follows in the cell table."""
     if row.name in measured:
         return measured[row.name]
-    if row.core is not None and row.core in measured:
-        return measured[row.core]
-    if row.core is None:
+    if row.follows is not None and row.follows in measured:
+        return measured[row.follows]
+    if row.follows is None:
         raise BudgetError(f"runs.csv: {row.name} was not characterised in this run")
-    raise BudgetError(f"runs.csv: neither {row.name} nor its core {row.core} was characterised in this run")
+    raise BudgetError(f"runs.csv: neither {row.name} nor {row.follows}, which it follows, was characterised "
+                      "in this run")
 
 
 @dataclass(frozen=True)
@@ -454,7 +456,7 @@ def project(inputs):
         cpu = sum(cell.cpu for cell in projected)
         return (cpu, cpu * found.share, counted([found]),
                 f"{len(corners)} corners x sum over the {nine} cells of (fixed runs + searches x r) x t, "
-                "with r and t of the cell or of its core from runs.csv")
+                "with r and t of the cell, or of the cell it follows, from runs.csv")
 
     def pin_access():
         found = stage(need(stages), "pin access")
