@@ -17,10 +17,10 @@ module uptide_dfe_1 (CLK, D, DE, Q);
 		(posedge CLK => (Q : D)) = (0.242865, 0.240452);
 
 		// data and CLK slew 0.51636 ns
-		$setuphold(posedge CLK, posedge D, 0.221984, -0.124092);
-		$setuphold(posedge CLK, negedge D, 0.329402, -0.254086);
-		$setuphold(posedge CLK, posedge DE, 0.30786, -0.16527);
-		$setuphold(posedge CLK, negedge DE, 0.276887, -0.167808);
+		$setuphold(posedge CLK, posedge D, 0.221413, -0.124392);
+		$setuphold(posedge CLK, negedge D, 0.328996, -0.2547);
+		$setuphold(posedge CLK, posedge DE, 0.307877, -0.165243);
+		$setuphold(posedge CLK, negedge DE, 0.275999, -0.166587);
 
 		// CLK slew 0.51636 ns
 		// Hidden from Yosys, because Yosys 0.69 rejects $width under read_verilog -specify

@@ -23,20 +23,20 @@ module uptide_dfre_1 (CLK, D, DE, RESET_B, Q);
 		(negedge RESET_B => (Q : 1'b0)) = 0.224042;
 
 		// data and CLK slew 0.51636 ns, checked while RESET_B is high
-		$setuphold(posedge CLK &&& RESET_B, posedge D, 0.223305, -0.114446);
-		$setuphold(posedge CLK &&& RESET_B, negedge D, 0.322464, -0.248783);
-		$setuphold(posedge CLK &&& RESET_B, posedge DE, 0.301391, -0.16599);
-		$setuphold(posedge CLK &&& RESET_B, negedge DE, 0.269137, -0.157198);
+		$setuphold(posedge CLK &&& RESET_B, posedge D, 0.222955, -0.112951);
+		$setuphold(posedge CLK &&& RESET_B, negedge D, 0.321935, -0.248272);
+		$setuphold(posedge CLK &&& RESET_B, posedge DE, 0.300643, -0.160847);
+		$setuphold(posedge CLK &&& RESET_B, negedge DE, 0.268586, -0.156515);
 
 		// RESET_B and CLK slew 0.51636 ns
 		// One check, because $recovery and $removal take no negative limit
-		$recrem(posedge RESET_B, posedge CLK, -0.0482186, 0.155118);
+		$recrem(posedge RESET_B, posedge CLK, -0.0506407, 0.153135);
 
 		// CLK and RESET_B slew 0.51636 ns
 		// Hidden from Yosys, because Yosys 0.69 rejects $width under read_verilog -specify
 `ifndef YOSYS
-		$width(posedge CLK, 0.946239);
-		$width(negedge CLK, 0.946239);
+		$width(posedge CLK, 0.933702);
+		$width(negedge CLK, 0.933332);
 		$width(negedge RESET_B, 0.946239);
 `endif
 	endspecify

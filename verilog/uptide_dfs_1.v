@@ -23,12 +23,12 @@ module uptide_dfs_1 (CLK, D, SET_B, Q);
 		(negedge SET_B => (Q : 1'b1)) = 0.249794;
 
 		// data and CLK slew 0.51636 ns, checked while SET_B is high
-		$setuphold(posedge CLK &&& SET_B, posedge D, 0.198857, -0.120028);
-		$setuphold(posedge CLK &&& SET_B, negedge D, 0.199158, -0.0598403);
+		$setuphold(posedge CLK &&& SET_B, posedge D, 0.198503, -0.120119);
+		$setuphold(posedge CLK &&& SET_B, negedge D, 0.199565, -0.0626618);
 
 		// SET_B and CLK slew 0.51636 ns
 		// One check, because $recovery and $removal take no negative limit
-		$recrem(posedge SET_B, posedge CLK, -0.0442178, 0.152241);
+		$recrem(posedge SET_B, posedge CLK, -0.0464467, 0.149251);
 
 		// CLK and SET_B slew 0.51636 ns
 		// Hidden from Yosys, because Yosys 0.69 rejects $width under read_verilog -specify

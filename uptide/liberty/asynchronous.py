@@ -9,7 +9,9 @@ from uptide.liberty.spice import SimulationError
 from uptide.liberty.waves import FAST, RAMP
 
 RELEASES = {"recovery": "setup", "removal": "hold"}  # the constraint each one is placed like
-FIRST_RELEASE = {"recovery": 0.8, "removal": 0.2}  # share of the settled CLK to Q at a table's first point
+# A table's first point starts on the passing side, near where the drawn reset and set cells
+# release at the fastest point (recovery 3 to 9 ps, removal 76 ps, settled CLK to Q 132 ps)
+FIRST_RELEASE = {"recovery": 0.2, "removal": 0.8}  # share of the settled CLK to Q
 CASES = ("recovery", "clock_low", "clock_high")  # how a pulse of the pin ends
 
 

@@ -54,7 +54,7 @@ uptide_dfe_1, uptide_dfre_1 and uptide_dfs_1 are drawn. uptide_dfe_1 is 14.88 um
 | uptide_dfe_4 | DE ? D : Q | none | next | no |
 | uptide_dfre_4 | DE ? D : Q | RESET_B low clears | next | no |
 
-Each cell is described once, in the cell table of uptide/cells/table.py: its ports in CDL order, next-state function, asynchronous pins with their sense, release and nearest kit cells. The kit check, the Verilog writer, the characteriser and the layout generator read that table, and a drawn cell whose CDL lacks a port of its row, or lists the ports in another order, stops them with the cell and the port named.
+Each cell is described once, in the cell table of uptide/cells/table.py: its ports in CDL order, next-state function, asynchronous pins with their sense, release, nearest kit cells and the cell it follows, whose tables start its constraint searches in a characterisation run. The kit check, the Verilog writer, the characteriser and the layout generator read that table, and a drawn cell whose CDL lacks a port of its row, or lists the ports in another order, stops them with the cell and the port named.
 
 The ports of the drawn cells, in the order of their CDL (uptide_dfe_1 has neither RESET_B nor SET_B, uptide_dfre_1 has no SET_B, and uptide_dfs_1 has no DE and no RESET_B):
 
@@ -163,7 +163,7 @@ The budget stage prints the cost of each drawn cell in the stages that grow with
 | block DRC, sign-off block and library checks | the block drc stage, and the sign-off's share of lock, abutment, routed, liberty, rebuilt and goals |
 | kit reference flops | the sign-off's share of its side_by_side_* benches |
 | planted faults | the sign-off's share of faults |
-| characterisation | the corners of runs.csv (two) × Σ over the nine cells of (fixed runs + searches × r) × t, with the fixed runs and searches of each cell a corner from its table list (`planned` in uptide.liberty) and r (transients a search) and t (CPU a transient) of the cell, or of its core when it is not drawn, from build/lib/runs.csv |
+| characterisation | the corners of runs.csv (two) × Σ over the nine cells of (fixed runs + searches × r) × t, with the fixed runs and searches of each cell a corner from its table list (`planned` in uptide.liberty) and r (transients a search) and t (CPU a transient) of the cell, or of the cell it follows in the cell table when it is not drawn, from build/lib/runs.csv |
 | pin access | the stage's CPU over the cells it checked, times nine |
 | sign-off, per cell | the sign-off's share of drc, lvs, pex, lef, original, logic, arcs and spec but the side_by_side_* benches, over the library cells, times nine |
 
