@@ -3,7 +3,7 @@ Design review
 
 The plan of the library was read against the requirements and the locked limits in more than one review. Each finding below is a case in which the plan, as it then stood, gave a cell or a run that fails. We keep every finding here with its fix and the test or run that covers it. Where that test or run is not built yet, the row of signoff/pending that stands for it is named instead, and the finding stays open until the row is gone.
 
-Findings R1 to R9 come from *Design review of the plan*, and R10 to R14 from its section "Review of the second plan change", which read the plan's Circuit, Sizing, Characterisation and Budgets sections as they were changed after the first cell was built and measured. S1 and S2 come from *Cases from a second review of the plan*, which found them by reading the plan. S2 is part of the characteriser. S1 and R10 concern cells with set or reset. uptide_dfre_1 and uptide_dfs_1 are drawn, and both findings have been simulated on their extracted netlists.
+Findings R1 to R9 come from *Design review of the plan*, R10 to R14 from its section "Review of the second plan change", which read the plan's Circuit, Sizing, Characterisation and Budgets sections as they were changed after the first cell was built and measured, and R16 and R17 from its section "Review of the third plan change", which read the continuation in the searches and the budgets. R15 and R18 of that section are not taken up here yet. S1 and S2 come from *Cases from a second review of the plan*, which found them by reading the plan. S2 is part of the characteriser. S1 and R10 concern cells with set or reset. uptide_dfre_1 and uptide_dfs_1 are drawn, and both findings have been simulated on their extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ Findings R1 to R9 come from *Design review of the plan*, and R10 to R14 from its
      - The platform's Metal2 tracks take seven phases under the cell's site grid. A narrow pin on one column had an on-track via in only one placement of seven, and an internal Metal2 strap beside the pin column covered a real track.
      - medium
      - Every signal pin spans at least 0.63 um in x, and cell Metal2 keeps 0.41 um clear of every pin's x-span. The block keeps the platform's tracks.
-     - ``uptide.pinaccess`` places a cell at all 7 phases in four orientations in OpenROAD and requires an access point for every pin. tests/test_pinaccess.py runs it on a kit cell and on hand-made cells just inside and just past the limit. OpenROAD also counts access points off the Metal2 tracks, so a 0.21 um pin passes it, and ``uptide.pingeometry`` therefore checks the 0.63 um span and the 0.41 um clearance on every committed LEF, with tests/test_pingeometry.py holding cases just past each limit. .ci/run runs both on lef/uptide_dfe_1.lef, where all 4 signal pins have access points in all 28 placements and keep the span and the clearance.
+     - ``uptide.pinaccess`` places a cell at all 7 phases in four orientations in OpenROAD and requires an access point for every pin. tests/test_pinaccess.py runs it on a kit cell and on hand-made cells just inside and just past the limit. OpenROAD also counts access points off the Metal2 tracks, so a 0.21 um pin passes it, and ``uptide.pingeometry`` therefore checks the 0.63 um span and the 0.41 um clearance on every committed LEF, with tests/test_pingeometry.py holding cases just past each limit. ``make pinaccess`` in .ci/run runs pingeometry on each committed LEF and then places every cell in one OpenROAD run, and in the .ci/run of dc8f1e5 every signal pin of the three drawn cells had access points in all 28 placements.
    * - R4
      - Where Q does not switch (removal, a select pin storing the held level), the limit is a cliff. A written bracket midpoint lands on the failing side about half the time when the sign-off simulates again with its own ramp and step.
      - medium
@@ -84,6 +84,16 @@ Findings R1 to R9 come from *Design review of the plan*, and R10 to R14 from its
      - low
      - When the kit cell is characterised for the datasheets, goal rows bound the constraint median error (kit_median_error_CORNER_constraints_pct) at both corners.
      - Not built yet, since it waits for the datasheets and the kit configuration. It stands as ``plan:view:doc/datasheets`` and ``plan:check:kit_constraint_goals``.
+   * - R16
+     - The CI budget left out the block flow, which takes the cores of characterisation on 2 cores, the kit reference flops and the planted faults, and its 250 s a cell did not follow from its own rates. Counted from their tables, the nine core cells have 807 fixed runs and 1,260 searches a corner, and at 2.5 runs a search and 0.4 s a transient the whole run came to 64.4 min on 2 cores.
+     - high
+     - Characterisation is counted per cell from its fixed runs and searches, and the CI table counts the block flow, the kit reference flops and the faults. ``.ci/run`` prints the same table from the run's own figures.
+     - ``python -m uptide.budget``, the budget stage of .ci/run, reads the stage times that .ci/run writes to build/ci/stages.tsv, build/lib/runs.csv and the sign-off's report.json, and projects the nine core cells into the rows of the plan's table, with each cell's fixed runs and searches from ``planned`` in uptide/liberty/__main__.py. A stage that runs one process at a time counts at its whole CPU. The stage fails where a figure cannot be read, and where the projection and the row ``plan:budget:ci`` of signoff/pending disagree. tests/test_budget.py holds a hand-worked projection, runs.csv with a missing column and with a garbled number, a missing report section, and projections just over and under 60 min with and without the row. FIGURES_R16
+   * - R17
+     - The second held level of DE lies 18 to 387 ps from the first, so the first level's value is no start for it: at the slowest point of setup of DE rising the levels lay at 71 and 331 ps, and a search started at 71 ps took 11 to 13 runs. Scaling the typical setup by the settled CLK to Q ratio (1.51) started the slow corner at 107 ps where the limit was 176 ps, 2.48 times typical, and the search took 8 or 9 runs.
+     - medium
+     - The slow corner starts from the typical table and the second level from the first, and a cell from the cell it follows, each from the known points near the one searched (*Characterisation*, section "Starts from earlier tables"). The characteriser takes the earlier table's departure from the slew model at the point, which started the points of the 7ec9391 tables 11 ps from their value at the median where the ratio at the nearest point was 31 ps off, and the second level 12 ps off where the gap at the nearest point was 28 ps off.
+     - tests/test_continuation.py on push-out curves swept on the extracted uptide_dfe_1 (setup of DE rising): the slow table from the typical one, the second level's slowest point from the first level, and a search one run short of its cap, which must fail. The cell has been resized since the review, and its levels now lie at 206 and 407 ps at the slowest point, where a start from the first level alone takes 8 runs and the start from the neighbours 4. build/lib/runs.csv gives the runs per search of each cell and corner. FIGURES_R17
    * - S1
      - In a reset cell with CLK low and DE low, a short RESET_B pulse can end before the small slave feedback NAND has settled, so the slave and b1 return to the old value. A clock edge at the recovery time still copies the reset from the master, so search and bench pass, but with a later edge the master has reloaded the old value and the reset is lost at a legal width. Pulses while CLK is high are not measured at all, and there uptide_dfr_4 must flip its master through a small feedback NAND.
      - high
