@@ -139,15 +139,23 @@ class Session:
                 raise SimulationError(f"{self.folder}/session.log: {line.strip()}")
         return out
 
-    def transient(self, setup, step, stop, measures, tmax=None):
-        """One transient after the `setup` commands (alter lines); `measures` maps a name to
-        its meas statement without 'meas tran name'. Returns the measured values."""
-        lines = list(setup)
+    def transient(self, setup, step, stop, measures, tmax=None, options=(), vectors=None, derived=None):
+        """One transient after the `setup` commands (alter lines) and the simulator `options`
+        (name=value); `vectors` maps a name to an expression of the run's vectors, which the
+        measures may read; `measures` maps a name to its meas statement without 'meas tran name';
+        `derived` maps a name to an expression of the measures, worked out in double precision
+        before the six digits of the echo. Returns the measured and derived values."""
+        lines = list(setup) + [f"option {option}" for option in options]
+        at = len(lines)
         lines.append(f"tran {step:.6g} {stop:.9g} 0 {tmax or step:.6g}")
         self.transients += 1
+        for name, expression in (vectors or {}).items():
+            lines.append(f"let {name} = {expression}")
         for name, statement in measures.items():
             lines.append(f"meas tran {name} {statement}")
-        for name in measures:
+        for name, expression in (derived or {}).items():
+            lines.append(f"let {name} = {expression}")
+        for name in [*measures, *(derived or {})]:
             lines.append(f"echo {MARK} {name} $&{name}")
         lines.append("destroy all")
         try:
@@ -164,7 +172,7 @@ class Session:
         self.start()
         self.transients += 1
         # the repeat also stops a third of a step later
-        lines[len(setup)] = f"tran {step:.6g} {stop + step / 3:.9g} 0 {tmax or step:.6g}"
+        lines[at] = f"tran {step:.6g} {stop + step / 3:.9g} 0 {tmax or step:.6g}"
         return parse(self.command(lines), f"{self.folder}/session.log")
 
     def operating_point(self, setup, prints):
