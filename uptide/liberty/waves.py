@@ -27,3 +27,17 @@ def alter(source, points):
     """The ngspice command that sets a PWL source's points (times in ns)."""
     values = " ".join(f"{time * 1e-9:.6e} {volts:.6g}" for time, volts in points)
     return f"alter @{source}[pwl] = [ {values} ]"
+
+
+def later(points, start):
+    """PWL points (ns, V) of the same signal seen from `start` (ns) on, starting at its value then."""
+    if start <= 0:
+        return list(points)
+    before = [point for point in points if point[0] <= start]
+    after = [point for point in points if point[0] > start]
+    if not before or not after:
+        raise ValueError(f"PWL points do not span {start:.4g} ns")
+    (t0, v0), (t1, v1) = before[-1], after[0]
+    level = v0 + (v1 - v0) * (start - t0) / (t1 - t0)
+    # corners stay on the 1 ps grid when `start` lies on it
+    return [(0.0, level)] + [(round(time - start, 3), volts) for time, volts in after]
