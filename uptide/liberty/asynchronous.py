@@ -31,9 +31,19 @@ class AsynchronousPins:
         pin = self.asynchronous_pin(name)
         value, on = forced(pin), asserted(pin)
         half = RAMP * slew / 2
-        window = max(settle(load), half + 0.3)  # from the pin's 50% point
-        # the first CLK edge loads the other value at this load before the pin asserts
-        first = START + max(LOADED, settle(load)) + half
+        found = self.arcs.setdefault((name, slew), [])
+        # Q settles after the pin in a window that follows its delay and slew at smaller loads
+        # (see clock_to_q); the clock edge that loads the other value gets settle(load)
+        window = max(self.settling(found, load, edge_word(value).lower(), "delay", "transition"), half + 0.3)
+        waves = {self.row.clock: self.wave(0, []), self.row.data[0]: self.wave(1 - value, []),
+                 name: self.wave(1 - on, [])}
+        waves.update({select: self.wave(1, []) for select in self.selects})
+        # The first CLK edge loads the other value from the forced one. Where Q holds that value
+        # in the operating point already, it does not move, and every run of the table makes
+        # the same edges before the pin asserts; else Q moves at this load and settles first.
+        still = (self.resting(waves) > self.vdd / 2) == bool(1 - value)
+        ready = START + (LOADED if still else max(LOADED, settle(load)))
+        first = ready + half
         release = first + window
         reload = release + PREPARE_LEAD
         second = reload + settle(load) + half
@@ -44,20 +54,22 @@ class AsynchronousPins:
             self.row.data[0]: self.wave(1 - value, []),
         }
         waves.update({select: self.wave(1, []) for select in self.selects})
+        shared = ("asynchronous_to_q", name) if still else None
+        origin = self.resumed(shared, ready) if still else 0.0
         v = self.vdd
         ns = 1e-9
         node, q_edge, pin_edge = name.lower(), edge_word(value), edge_word(on)
         high, low = (0.8 * v, 0.2 * v) if value == 0 else (0.2 * v, 0.8 * v)
         measures = {}
         for state, at, settled in (("low", first, release), ("high", second, stop)):
-            begin = (at - half) * ns
+            begin = (at - half - origin) * ns
             measures[f"delay_{state}"] = (f"TRIG v({node}) VAL={v / 2} {pin_edge}=1 TD={begin} "
                                           f"TARG v(q) VAL={v / 2} {q_edge}=1 TD={begin}")
             measures[f"slew_{state}"] = (f"TRIG v(q) VAL={high} {q_edge}=1 TD={begin} "
                                          f"TARG v(q) VAL={low} {q_edge}=1 TD={begin}")
             measures[f"before_{state}"] = f"FIND v(q) AT={begin}"
-            measures[f"after_{state}"] = f"FIND v(q) AT={(settled - 0.05) * ns}"
-        values = self.run(waves, load, stop, measures)
+            measures[f"after_{state}"] = f"FIND v(q) AT={(settled - 0.05 - origin) * ns}"
+        values = self.run(waves, load, stop, measures, step=self.arc_step(slew), key=shared, ready=ready)
         missing = [key for key, found in values.items() if found is None]
         where = f"{self.session.folder}/session.log: {name} to Q at {slew} ns, {load} pF"
         if missing:
@@ -67,11 +79,13 @@ class AsynchronousPins:
                 raise SimulationError(f"{where}: Q did not load {1 - value} with CLK {state}")
             if abs(values[f"after_{state}"] - value * v) > RAIL * v:
                 raise SimulationError(f"{where}: Q did not reach {value} with CLK {state}")
-        return {
+        result = {
             "delay": max(values["delay_low"], values["delay_high"]) / ns,
             "transition": max(values["slew_low"], values["slew_high"]) / ns,
             "delay_clock_low": values["delay_low"] / ns, "delay_clock_high": values["delay_high"] / ns,
         }
+        found.append((load, result))
+        return result
 
     # RECOVERY AND REMOVAL
 
@@ -107,16 +121,20 @@ class AsynchronousPins:
             }
             waves.update({select: self.wave(1, []) for select in self.selects})
             clock = self.row.clock.lower()
-            end = (stop - 0.05) * ns
+            # every run of this table makes the same edges up to `ready`
+            shared = ("release", name, kind)
+            origin = self.resumed(shared, ready)
+            after, end = (before - origin) * ns, (stop - 0.05 - origin) * ns
             measures = {
-                "delay": f"TRIG v({clock}) VAL={v / 2} RISE=2 TARG v(q) VAL={v / 2} {edge_word(loads)}=1 "
-                         f"TD={before * ns}",
-                "held": f"FIND v(q) AT={before * ns}",
+                "delay": f"TRIG v({clock}) VAL={v / 2} RISE=1 TD={after} TARG v(q) VAL={v / 2} {edge_word(loads)}=1 "
+                         f"TD={after}",
+                "held": f"FIND v(q) AT={after}",
                 "final": f"FIND v(q) AT={end}",
-                "high": f"MAX v(q) FROM={before * ns} TO={end}",
-                "low": f"MIN v(q) FROM={before * ns} TO={end}",
+                "high": f"MAX v(q) FROM={after} TO={end}",
+                "low": f"MIN v(q) FROM={after} TO={end}",
             }
-            values = self.run(waves, 0.0, stop, measures, step=CONSTRAINT_STEP)
+            values = self.run(waves, 0.0, stop, measures, step=self.search_step(data_slew, clock_slew), key=shared,
+                              ready=ready)
             for key in ("held", "final", "high", "low"):
                 if values.get(key) is None:
                     raise SimulationError(f"{self.session.folder}/session.log: {name} {kind} run gave no {key}")
@@ -204,21 +222,26 @@ class AsynchronousPins:
                 data: self.wave(1 - value, [(moved, FAST)]),
             }
             waves.update({select: self.wave(1, [(moved, FAST)]) for select in self.selects})
-            start = (begin - half) * ns
+            # every run of this case makes the same edges up to the start of the pulse
+            shared = ("asynchronous_pulse", name, case)
+            ready = begin - half
+            origin = self.resumed(shared, ready)
+            start = (ready - origin) * ns
             measures = {
                 "held": f"FIND v(q) AT={start}",
                 "reached": f"WHEN v(q)={v / 2} {edge_word(value)}=1 TD={start}",
                 "lost": f"WHEN v(q)={v / 2} {edge_word(1 - value)}=1 TD={start}",
-                "final": f"FIND v(q) AT={(stop - 0.05) * ns}",
+                "final": f"FIND v(q) AT={(stop - 0.05 - origin) * ns}",
             }
-            values = self.run(waves, 0.0, stop, measures, step=CONSTRAINT_STEP)
+            values = self.run(waves, 0.0, stop, measures, step=self.search_step(slew, edge_slew), key=shared,
+                              ready=ready)
             for key in ("held", "final"):
                 if values.get(key) is None:
                     raise SimulationError(f"{self.session.folder}/session.log: {name} pulse run gave no {key}")
             if abs(values["held"] - (1 - value) * v) > RAIL * v:
                 raise SimulationError(f"{self.session.folder}/session.log: {name} pulse: Q did not load "
                                       f"{1 - value}")
-            reached = values.get("reached") is not None and values["reached"] / ns < edge_begin
+            reached = values.get("reached") is not None and values["reached"] / ns + origin < edge_begin
             kept = values.get("lost") is None and abs(values["final"] - value * v) <= RAIL * v
             return reached and kept, None
         return measure

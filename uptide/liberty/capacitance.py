@@ -1,4 +1,4 @@
-from uptide.liberty.bench import CONSTRAINT, released
+from uptide.liberty.bench import CONSTRAINT, PINS_STEP, released
 from uptide.liberty.spice import SimulationError
 from uptide.liberty.waves import RAMP
 
@@ -40,7 +40,7 @@ class Pins:
             measures[f"q{index}"] = f"INTEG i(v{pin}) FROM={begin * ns} TO={end * ns}"
             measures[f"e{index}"] = f"INTEG i(vvdd) FROM={begin * ns} TO={end * ns}"
             measures[f"l{index}"] = f"AVG i(vvdd) FROM={(begin - 0.2) * ns} TO={begin * ns}"
-        values = self.run(waves, 0.001, stop, measures)
+        values = self.run(waves, 0.001, stop, measures, step=PINS_STEP)
         missing = [name for name, value in values.items() if value is None]
         if missing:
             raise SimulationError(f"{self.session.folder}/session.log: pin run gave no {', '.join(missing)}")

@@ -55,7 +55,7 @@ def predict(values, row, column, kind, settled):
 class Constraints:
     settled = {}  # (clock slew, Q edge): settled CLK to Q in ns, shared by every table
 
-    def capture(self, pin, kind, edge, held, data_slew, clock_slew, offset, settled=None):
+    def capture(self, pin, kind, edge, held, data_slew, clock_slew, offset, settled=None, step=None):
         """One run of the constraint bench: Q first loads `held`, then the pin makes its `edge`
         (rise or fall) `offset` ns before (setup) or after (hold) the test edge of CLK.
         Returns the CLK to Q delay in ns (None where Q did not cross), the value Q should
@@ -94,18 +94,24 @@ class Constraints:
         for name, level in levels.items():
             waves[name] = self.wave(level, prepares.get(name, []) + [(at, data_slew)] * (name == pin))
         waves[self.row.clock] = self.wave(0, [(START, FAST), (open_at, FAST), (test, clock_slew)])
+        # every run of this pin, edge and held value makes the same edges up to `ready`, so after
+        # the first one a run starts from the state that one saved just before it
+        key = ("capture", pin, kind, edge, held)
+        begin = self.resumed(key, ready)
         v = self.vdd
         ns = 1e-9
         clock = self.row.clock.lower()
         direction = "RISE" if expect == 1 else "FALL"
+        after, end = (before - begin) * ns, (stop - 0.05 - begin) * ns
         measures = {
-            "delay": f"TRIG v({clock}) VAL={v / 2} RISE=2 TARG v(q) VAL={v / 2} {direction}=1 TD={before * ns}",
-            "held": f"FIND v(q) AT={before * ns}",
-            "final": f"FIND v(q) AT={(stop - 0.05) * ns}",
-            "high": f"MAX v(q) FROM={before * ns} TO={(stop - 0.05) * ns}",
-            "low": f"MIN v(q) FROM={before * ns} TO={(stop - 0.05) * ns}",
+            "delay": f"TRIG v({clock}) VAL={v / 2} RISE=1 TD={after} TARG v(q) VAL={v / 2} {direction}=1 TD={after}",
+            "held": f"FIND v(q) AT={after}",
+            "final": f"FIND v(q) AT={end}",
+            "high": f"MAX v(q) FROM={after} TO={end}",
+            "low": f"MIN v(q) FROM={after} TO={end}",
         }
-        values = self.run(waves, 0.0, stop, measures, step=CONSTRAINT_STEP)
+        values = self.run(waves, 0.0, stop, measures, step=step or self.search_step(data_slew, clock_slew), key=key,
+                          ready=ready)
         for name in ("held", "final", "high", "low"):
             if values.get(name) is None:
                 raise SimulationError(f"{self.session.folder}/session.log: {pin} {kind} run gave no {name}")
@@ -156,7 +162,8 @@ class Constraints:
     def settled_delay(self, clock_slew, q_edge):
         """CLK to Q with D moved SETTLED ns before the clock, for Q rising or falling."""
         data = self.row.data[0]
-        delay, expect, loaded, values = self.capture(data, "setup", q_edge, None, FAST, clock_slew, SETTLED)
+        delay, expect, loaded, values = self.capture(data, "setup", q_edge, None, FAST, clock_slew, SETTLED,
+                                                     step=self.search_step(FAST, clock_slew, settled=True))
         if delay is None or abs(values["final"] - expect * self.vdd) > RAIL * self.vdd:
             raise SimulationError(f"{self.session.folder}/session.log: Q does not {q_edge} {SETTLED} ns "
                                   f"after {data}")

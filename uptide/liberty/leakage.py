@@ -1,7 +1,7 @@
 from itertools import product
 from pathlib import Path
 
-from uptide.liberty.bench import LEAKAGE_SEGMENT, RAIL, asserted, forced
+from uptide.liberty.bench import LEAKAGE_SEGMENT, LEAKAGE_STEP, RAIL, asserted, forced
 from uptide.liberty.spice import Session, SimulationError, header
 from uptide.liberty.waves import FAST
 
@@ -69,7 +69,7 @@ class Leakage:
             measures[f"q{index}"] = f"FIND v(q) AT={end * ns}"
             for number, net in enumerate(inner):
                 measures[f"n{index}_{number}"] = f"FIND v(xdut.{net}) AT={end * ns}"
-        values = self.run(waves, 0.001, time, measures)
+        values = self.run(waves, 0.001, time, measures, step=LEAKAGE_STEP)
         missing = [name for name, value in values.items() if value is None]
         if missing:
             raise SimulationError(f"{self.session.folder}/session.log: leakage run gave no {', '.join(missing[:4])}")

@@ -33,6 +33,8 @@ class PulseWidth:
                 clock_edges = [(START, FAST)]
                 data_edges = [(START + LOAD_HIGH, FAST)]
                 time = max(START + LOAD_HIGH + PREPARE_LEAD, START + LOADED)
+            # every run at this level makes the same edges up to `ready`
+            ready = time
             checks = []
             for value in (1, 0):
                 begin = time + half
@@ -49,8 +51,11 @@ class PulseWidth:
             stop = checks[-1][1] + 0.1
             waves = {clock: self.wave(0, clock_edges), data: self.wave(0, data_edges)}
             waves.update({name: self.wave(1, []) for name in self.selects})
-            measures = {f"q{index}": f"FIND v(q) AT={check * 1e-9}" for index, (value, check) in enumerate(checks)}
-            values = self.run(waves, 0.0, stop, measures, step=CONSTRAINT_STEP)
+            key = ("pulse", level)
+            origin = self.resumed(key, ready)
+            measures = {f"q{index}": f"FIND v(q) AT={(check - origin) * 1e-9}"
+                        for index, (value, check) in enumerate(checks)}
+            values = self.run(waves, 0.0, stop, measures, step=self.search_step(clock_slew), key=key, ready=ready)
             passed = True
             for index, (value, check) in enumerate(checks):
                 if values.get(f"q{index}") is None:
