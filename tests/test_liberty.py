@@ -8,10 +8,13 @@ import pytest
 from uptide.cells.table import TABLE, Asynchronous, Cell
 from uptide.cells.table import row as table_row
 from uptide.liberty import search as searching
-from uptide.liberty.bench import CONSTRAINT
+from uptide.liberty.bench import (CONSTRAINT, CONSTRAINT_STEP, LONG_RAMP, LONG_RAMP_STEP, SAVED_LEAD, SETTLE_SLEWS,
+                                  SETTLED_STEP, SLOW_PIN, SLOW_PIN_STEP, STEP, Bench, Step, settle, settling,
+                                  state_nodes)
+from uptide.liberty.clock_to_q import SETTLED_Q, ClockToQ
 from uptide.liberty.constraint import Constraints, predict, worse
 from uptide.liberty.spice import Session, SimulationError, corners, parse
-from uptide.liberty.waves import RAMP, alter, pwl
+from uptide.liberty.waves import RAMP, alter, later, pwl
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 ROW = table_row("uptide_dfe_1")
@@ -294,6 +297,189 @@ def test_corners_come_from_the_locked_limits():
 def test_missing_limits_fail(tmp_path):
     with pytest.raises(SimulationError, match="absent.toml: not found"):
         corners(tmp_path / "absent.toml")
+
+
+# STEP CONTROL AND SAVED STATES
+
+def test_later_starts_at_the_level_then_and_keeps_the_grid():
+    points = pwl(0, [(0.5, 0.0186), (2.0, 0.6)], 1.0)
+    shifted = later(points, 1.2)
+    assert shifted[0] == (0.0, 1.0)
+    assert shifted[1] == (round(2.0 - RAMP * 0.3 - 1.2, 3), 1.0)
+    assert later(points, 0.0) == points
+
+
+def test_later_inside_a_ramp_starts_between_the_levels():
+    shifted = later(pwl(0, [(1.0, 0.6)], 1.2), 1.0)
+    assert shifted[0][1] == pytest.approx(0.6)
+
+
+def test_later_past_the_points_fails():
+    with pytest.raises(ValueError, match="do not span"):
+        later([(0.0, 0.0), (1.0, 0.0)], 2.0)
+
+
+def figures(delay, slew):
+    return {"cell_rise": delay, "rise_transition": slew}
+
+
+@pytest.mark.parametrize("found", [[(0.1, figures(0.4, 0.5)), (0.2, figures(0.6, 0.9))],
+                                   [(0.2, figures(0.6, 0.9)), (0.3, figures(9.0, 9.0)), (0.1, figures(0.4, 0.5))]])
+def test_settling_follows_the_two_largest_smaller_loads_in_any_order(found):
+    window = settling(found, 0.3, "rise", "cell_rise", "rise_transition")
+    assert window == pytest.approx(0.8 + SETTLE_SLEWS["rise"] * 1.3)
+
+
+def test_settling_with_one_smaller_load_takes_the_rule():
+    assert settling([(0.1, figures(0.4, 0.5)), (0.3, figures(1, 1))], 0.2, "rise", "cell_rise",
+                    "rise_transition") == settle(0.2)
+
+
+def test_settling_keeps_its_floor():
+    found = [(0.001, figures(0.01, 0.01)), (0.002, figures(0.01, 0.01))]
+    assert settling(found, 0.003, "rise", "cell_rise", "rise_transition") == settle(0.0)
+
+
+def test_settling_of_a_missing_figure_fails():
+    found = [(0.1, {"cell_rise": 0.4}), (0.2, {"cell_rise": 0.6})]
+    with pytest.raises(KeyError, match="rise_transition"):
+        settling(found, 0.3, "rise", "cell_rise", "rise_transition")
+
+
+@pytest.mark.parametrize("slews, step", [((0.0186, 0.51636), CONSTRAINT_STEP), ((0.0186, 2.5074), LONG_RAMP_STEP),
+                                         ((LONG_RAMP / RAMP * 0.999,), CONSTRAINT_STEP),
+                                         ((LONG_RAMP / RAMP * 1.001,), LONG_RAMP_STEP)])
+def test_search_runs_with_a_long_ramp_take_their_own_step(slews, step):
+    assert Bench.search_step(None, *slews) is step
+
+
+def test_settled_runs_with_short_ramps_take_the_finer_step():
+    assert Bench.search_step(None, 0.0186, 0.51636, settled=True) is SETTLED_STEP
+    assert Bench.search_step(None, 0.0186, 2.5074, settled=True) is LONG_RAMP_STEP
+
+
+@pytest.mark.parametrize("slew, step", [(SLOW_PIN / RAMP * 0.999, STEP), (SLOW_PIN / RAMP * 1.001, SLOW_PIN_STEP)])
+def test_asynchronous_pins_with_a_long_ramp_take_the_uniform_step(slew, step):
+    assert Bench.arc_step(None, slew) is step
+
+
+def test_step_options_give_both_tolerances():
+    assert Step(0.03, 1, 1e-17).options() == ["trtol=1", "chgtol=1e-17"]
+
+
+def test_session_takes_options_vectors_and_derived_values(tmp_path):
+    session = Session(tmp_path / "run", (CASES / "rc.sp").read_text())
+    try:
+        values = session.transient([alter("vin", pwl(0, [(0.5, 0.1)], 1.0))], 1e-11, 8e-9,
+                                   {"before": "FIND charge AT=1e-10", "after": "FIND charge AT=7.9e-9"},
+                                   options=["trtol=1"], vectors={"charge": "integ(i(vin))"},
+                                   derived={"moved": "after - before"})
+    finally:
+        session.close()
+    assert values["moved"] == pytest.approx(-1e-12, rel=0.01)  # C V, drawn from vin
+    log = (tmp_path / "run" / "session.log").read_text()
+    assert log.index("option trtol=1") < log.index("-> tran ")
+
+
+class SavingSession:
+    """Records what Bench.run sends and answers every measure, in place of ngspice."""
+
+    def __init__(self, state=0.5):
+        self.sent = []
+        self.state = state
+        self.folder = "stub"
+
+    def transient(self, setup, step, stop, measures, **kwargs):
+        self.sent.append((setup, stop, measures))
+        return {name: self.state if name.startswith("state") else 1.0 for name in measures}
+
+
+def saving_bench(state=0.5):
+    bench = Bench.__new__(Bench)
+    bench.row, bench.vdd, bench.session = ROW, 1.2, SavingSession(state)
+    bench.state_nodes, bench.saved = ["xdut.m", "q"], {}
+    return bench
+
+
+def test_first_run_of_a_key_saves_the_state_and_later_ones_start_there():
+    bench = saving_bench()
+    waves = {"CLK": pwl(0, [(0.05, 0.0186), (1.5, 0.0186)], 1.2)}
+    assert bench.resumed("key", 1.0) == 0.0
+    values = bench.run(waves, 0.0, 2.0, {"delay": "x"}, key="key", ready=1.0)
+    setup, stop, measures = bench.session.sent[0]
+    assert set(values) == {"delay"} and bench.saved["key"] == [0.5, 0.5]
+    assert measures["state0"] == f"FIND v(xdut.m) AT={(1.0 - SAVED_LEAD) * 1e-9}"
+    assert "alter @vrestore[pwl] = [ 0 0 1 0 ]" in setup
+    start = bench.resumed("key", 1.0)
+    assert start == 1.0 - SAVED_LEAD
+    bench.run(waves, 0.0, 2.0, {"delay": "x"}, key="key", ready=1.0)
+    setup, stop, measures = bench.session.sent[1]
+    assert set(measures) == {"delay"} and stop * 1e9 < 2.0 - start + 0.2
+    assert setup[0] == alter("vclk", later(waves["CLK"], start))
+    assert "alter vstate1 = 0.5" in setup and "alter @vrestore[pwl] = [ 0 1 1e-12 1 2e-12 0 1 0 ]" in setup
+
+
+def test_a_first_run_without_the_state_fails():
+    bench = saving_bench(state=None)
+    with pytest.raises(SimulationError, match="no state of the cell"):
+        bench.run({"CLK": pwl(0, [], 1.2)}, 0.0, 2.0, {}, key="key", ready=1.0)
+    assert bench.saved == {}
+
+
+def test_deck_holds_every_state_node_and_senses_q():
+    from uptide.liberty.bench import deck
+    from uptide.netlist import read_cdl
+    cell = read_cdl(Path(__file__).parent.parent / "cells" / "uptide_dfe_1.cdl")
+    text = deck(cell, "cell.spice", corners()[0])
+    nodes = state_nodes(cell)
+    assert nodes[-1] == "q" and "xdut.m" in nodes and "xdut.vdd" not in nodes
+    assert text.count("\nsstate") == len(nodes) and text.count("tanh(") == 3
+
+
+class Arcs(ClockToQ):
+    """A CLK to Q bench that answers its measures from a table, in place of ngspice."""
+    row, selects, vdd = ROW, ("DE",), 1.2
+
+    def __init__(self, **changes):
+        self.arcs, self.changes = {}, changes
+        self.session = SavingSession()
+
+    def resting(self, waves):
+        return 0.0
+
+    def wave(self, level, edges):
+        return pwl(level, edges, self.vdd)
+
+    def resumed(self, key, ready):
+        return 0.0
+
+    def run(self, waves, load, stop, measures, **kwargs):
+        values = {name: 1e-10 for name in measures}
+        values.update(before=0.0, begin_rise=0.0, end_rise=-1e-13, tail_rise=-1e-13, q_tail_rise=1.2,
+                      q_end_rise=1.2, begin_fall=-1e-13, end_fall=-1.2e-13, tail_fall=-1.2e-13)
+        values.update(charge_rise=-1e-13, charge_fall=-2e-14, leak_rise=0.0, leak_fall=0.0,
+                      short_rise=0.0, short_fall=0.0)
+        values.update(self.changes)
+        return values
+
+
+def test_clock_to_q_reads_its_energies_from_the_supply_charge():
+    found = Arcs().clock_to_q(0.0186, 0.01)
+    assert found["rise_power"] == pytest.approx(1.2 * 1e-13 * 1e12 - 0.01 * 1.2 * 1.2)
+    assert found["fall_power"] == pytest.approx(1.2 * 2e-14 * 1e12)
+
+
+@pytest.mark.parametrize("name", ["short_rise", "short_fall", "before"])
+def test_clock_to_q_with_q_short_of_its_rail_fails(name):
+    limit = SETTLED_Q * 1.2
+    Arcs(**{name: 0.99 * limit}).clock_to_q(0.0186, 0.01)
+    with pytest.raises(SimulationError, match="Q is"):
+        Arcs(**{name: 1.01 * limit}).clock_to_q(0.0186, 0.01)
+
+
+def test_clock_to_q_without_a_measure_fails():
+    with pytest.raises(SimulationError, match="no slew_fall"):
+        Arcs(slew_fall=None).clock_to_q(0.0186, 0.01)
 
 
 # LIBERTY WRITER
