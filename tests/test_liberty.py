@@ -385,9 +385,12 @@ class SavingSession:
     """Records what Bench.run sends and answers every measure, in place of ngspice."""
 
     def __init__(self, state=0.5):
-        self.sent = []
+        self.sent, self.kept = [], []
         self.state = state
         self.folder = "stub"
+
+    def keep(self, lines):
+        self.kept = list(lines)
 
     def transient(self, setup, step, stop, measures, **kwargs):
         self.sent.append((setup, stop, measures))
@@ -416,7 +419,28 @@ def test_first_run_of_a_key_saves_the_state_and_later_ones_start_there():
     setup, stop, measures = bench.session.sent[1]
     assert set(measures) == {"delay"} and stop * 1e9 < 2.0 - start + 0.2
     assert setup[0] == alter("vclk", later(waves["CLK"], start))
-    assert "alter vstate1 = 0.5" in setup and "alter @vrestore[pwl] = [ 0 1 1e-12 1 2e-12 0 1 0 ]" in setup
+    assert "alter vstate1 = 0.5" in bench.session.kept and "alter @vrestore[pwl] = [ 0 1 1e-12 1 2e-12 0 1 0 ]" in setup
+
+
+def test_kept_commands_come_back_after_a_restart(tmp_path):
+    session = Session(tmp_path / "run", (CASES / "rc.sp").read_text())
+    command, stalled = session.command, []
+
+    def stalling(lines):
+        if any(line.startswith("tran") for line in lines) and not stalled:
+            stalled.append(True)
+            command(lines)
+            raise SimulationError("run: Timestep too small")
+        return command(lines)
+    session.command = stalling
+    try:
+        session.keep(["alter c1 = 2e-12"])
+        values = session.transient([alter("vin", pwl(0, [(0.5, 0.1)], 1.0))], 1e-11, 5e-9,
+                                   {"delay": "TRIG v(in) VAL=0.5 RISE=1 TARG v(out) VAL=0.5 RISE=1"})
+    finally:
+        session.close()
+    assert session.restarts == 1 and session.transients == 2
+    assert values["delay"] == pytest.approx(1.386e-9, rel=0.02)  # R C ln 2 with the kept 2 pF
 
 
 def test_a_first_run_without_the_state_fails():

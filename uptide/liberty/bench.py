@@ -182,7 +182,9 @@ class Bench:
         setup = self.sources(waves, load)
         if start:
             setup.append("alter @vrestore[pwl] = [ 0 1 1e-12 1 2e-12 0 1 0 ]")
-            setup += [f"alter vstate{index} = {volts:.9g}" for index, volts in enumerate(self.saved[key])]
+            state = [f"alter vstate{index} = {volts:.9g}" for index, volts in enumerate(self.saved[key])]
+            if self.session.kept != state:
+                self.session.keep(state)
         else:
             setup.append("alter @vrestore[pwl] = [ 0 0 1 0 ]")
         # ngspice stalls at a stop time that is a whole number of steps, so the stop

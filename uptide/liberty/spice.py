@@ -106,6 +106,7 @@ class Session:
         self.log = open(self.folder / "session.log", "w")
         self.transients = 0
         self.restarts = 0
+        self.kept = []  # commands that hold for the runs that follow, sent again after a restart
         self.ngspice = ngspice
         self.start()
 
@@ -170,10 +171,16 @@ class Session:
         self.process.kill()
         self.process.wait()
         self.start()
+        self.command(self.kept)
         self.transients += 1
         # the repeat also stops a third of a step later
         lines[at] = f"tran {step:.6g} {stop + step / 3:.9g} 0 {tmax or step:.6g}"
         return parse(self.command(lines), f"{self.folder}/session.log")
+
+    def keep(self, lines):
+        """Send commands whose effect holds for the runs that follow, in place of those kept before."""
+        self.command(lines)
+        self.kept = list(lines)
 
     def operating_point(self, setup, prints):
         lines = list(setup) + ["op"]
