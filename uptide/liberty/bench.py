@@ -51,7 +51,7 @@ LONG_RAMP = 1.0  # ns of ramp from which a search run takes LONG_RAMP_STEP
 # The settled CLK to Q is the limit of every run at its clock slew, and it takes 12 runs a corner
 SETTLED_STEP = Step(0.005, 7, 1e-14)
 PINS_STEP = Step(0.005, 7, 1e-14)  # pin capacitance and input energy, one run a corner
-LEAKAGE_STEP = Step(0.100, 7, 1e-14)  # the walk through the states, which only sets up the operating points
+LEAKAGE_STEP = Step(0.200, 7, 1e-14)  # the walk through the states, which only sets up the operating points
 SENSE = 0.02  # share of vdd over which the sense node of an output steps at each threshold
 SAVED_LEAD = 0.05  # ns between the saved state and the first edge that follows it
 

@@ -87,7 +87,8 @@ class Constraints:
         at = test - sign * offset
         before = test - clock_half
         if settled is None:
-            stop = test + clock_half + SETTLED
+            # an unloaded Q has switched well before the clock ramp ends, even at the slowest clock
+            stop = test + clock_half + 0.5
         else:
             stop = max(test + 2 * settled, at + data_half + settled) + 0.1
         waves = {name: self.wave(level, []) for name, level in others.items()}
