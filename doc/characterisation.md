@@ -20,7 +20,13 @@ Each table runs in one ngspice process with one thread. The process loads the mo
 | pin capacitance and input energy | capacitance.py | one run | each input edge alone with Q still, charge over swing |
 | leakage in every state of the inputs and Q | leakage.py | one run and one operating point | the transient walks through the states and records every node; the power then comes from operating points started from those voltages, all sources counted |
 
-Only the edges that are measured take the table's slew. The edges that load Q, open the master or set a level up use the fastest slew, 18.6 ps. A run loads Q with a 0.4 ns clock pulse, and its first measured clock edge starts 0.9 ns into the run, by which time Q has loaded at both corners (a run checks that it has and fails otherwise). A level that is set up reaches its pin 1.0 ns before the next measured edge starts, which is past the setup time of the fastest edges at both corners. With 0.4 ns, the first version of these benches pushed CLK to Q out by 23 ps at the slow corner and moved holds by up to 38 ps. After the measured edge a run lasts twice the settled CLK to Q, so a late output is still seen. The CLK to Q run gives Q a whole settling window at its load before its first measured edge, since the edge that loads 0 can find Q high from the operating point, and at 0.3 pF Q would still be falling.
+Only the edges that are measured take the table's slew. The edges that load Q, open the master or set a level up use the fastest slew, 18.6 ps. A run loads Q with a 0.4 ns clock pulse, and its first measured clock edge starts 0.9 ns into the run, by which time Q has loaded at both corners (a run checks that it has and fails otherwise). A level that is set up reaches its pin 1.0 ns before the next measured edge starts, which is past the setup time of the fastest edges at both corners. With 0.4 ns, the first version of these benches pushed CLK to Q out by 23 ps at the slow corner and moved holds by up to 38 ps. We kept these lengths. A lead of 0.7 ns, five times the typical corner's settled CLK to Q, still moved the CLK to Q of a hold run at its limit by 0.03 to 0.14 ps at the slow corner, and a lead of 1.0 ns against 2.0 ns moved a DE setup run there by 0.1 ps. After the measured edge a run lasts twice the settled CLK to Q, so a late output is still seen, and a settled run ends 0.5 ns after its clock ramp.
+
+A run does not repeat its set-up. Every run of a constraint table and held level, of a pulse table or case, of a recovery or removal table and of a CLK to Q or asynchronous arc job makes the same set-up edges, so the first run reads the voltage of every inner net and of Q 50 ps before the earliest measured edge that any run of the kind can have, and each later run starts there. Its operating point is solved with each of those nodes held at its read voltage through a switch (1 ohm closed, 1e15 ohm open), which opens in the first 2 ps. On the limits of the D and DE tables of uptide_dfe_1, runs that started from a read state gave the CLK to Q of full runs within 0.001 ps at both corners, and within up to 0.5 ps where the state was read just at the first edge instead of 50 ps before it. A run from the operating point alone, with no clock pulse before it, would not do, since the nodes between series devices keep the charge of the last clock edge. Without one the slow corner's CLK to Q at the slowest clock moved by 0.85 ps and constraint runs at their limits by up to 8 ps.
+
+The clock pulse of the CLK to Q run loads the value that Q holds in the operating point, so Q does not move at its load before the measured edges. Where that value is 1, D rises 1.0 ns before the pulse and the falling edge of Q is measured first. After each measured edge a window lets Q settle for its delay and six of its slews where it rises, four where it falls, with delay and slew taken from a straight line through the two next smaller loads of the job, and never for less than 1.5 ns or than the clock ramp and 0.8 ns. The first two loads take the old 1.5 ns plus 30 ns per pF. Q must lie within 1e-4 of vdd of its rail at the end of each window, or the run fails. The asynchronous arc takes its windows in the same way, and where Q holds the forced value in the operating point its clock pulse moves Q at the load and the run keeps the 1.5 ns plus 30 ns per pF before the pin asserts.
+
+In the CLK to Q run the supply's charge is the integral of its current over the run's own points (`integ`), read at the ends of the window, since meas INTEG read a CLK to Q window with uneven steps 57 aC (0.06 fJ) away from the same integral. The leakage comes from the supply charge over the last 0.5 ns of the window, less the charge of the load's own tail for a rising Q, and a rising Q is charged for the rest of its load's swing from its voltage at the end of the window.
 
 The held nodes of a state settle through off devices for microseconds, so a supply current averaged a few ns after the last edge read up to 8 times the settled figure. The operating points give the settled one.
 
@@ -116,52 +122,91 @@ Every case's width goes to build/lib/async_widths.csv, beside runs.csv, with the
 
 ## Time step
 
-The largest time step is 5 ps in the delay table and 10 ps in the constraint and pulse runs, whose pass test compares delays 5% apart. We repeated the step study on the short benches, on uptide_dfe_1 at both corners, with a script kept outside the repository (it built each bench with `bench_for` of uptide/liberty/__main__.py, gave every step its own ngspice process and set the step by patching `STEP` and the copies of `CONSTRAINT_STEP`). It ran on these benches at 9067579, before the CLK to Q run took its longer first window, with the search cap still at 12 runs and on the cell before its resizing.
+Each kind of run has its own largest step and truncation tolerances (`Step` in uptide/liberty/bench.py). A trtol of 7 and a chgtol of 1e-14 are ngspice's own.
 
-At the fastest delay point (0.0186 ns, 0.001 pF), `clock_to_q` gave these figures (ps):
+| run | largest step | trtol | chgtol |
+|---|---|---|---|
+| CLK to Q, asynchronous pin to Q | 30 ps | 0.7 | 1e-18 |
+| asynchronous pin to Q with a pin ramp over 2 ns (1.263 and 2.5074 ns) | 5 ps | 7 | 1e-14 |
+| constraint, pulse, recovery and removal runs with every ramp 1 ns or shorter | 10 ps | 7 | 1e-14 |
+| the same with a longer ramp (2.5074 ns) | 40 ps | 1 | 1e-16 |
+| settled CLK to Q with a clock ramp of 1 ns or shorter | 5 ps | 7 | 1e-14 |
+| pin capacitance and input energy | 5 ps | 7 | 1e-14 |
+| leakage walk | 200 ps | 7 | 1e-14 |
 
-| corner | step | Q rise delay | Q fall delay | Q rise slew | Q fall slew | CPU per run |
-|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 10 ps | 329.64 | 304.68 | 25.87 | 24.74 | 0.38 s |
-| typ_1p20V_25C | 5 ps | 329.79 | 304.99 | 24.63 | 23.73 | 0.90 s |
-| typ_1p20V_25C | 2 ps | 329.84 | 305.08 | 24.31 | 23.45 | 1.93 s |
-| slow_1p08V_125C | 10 ps | 539.97 | 495.83 | 39.77 | 38.93 | 0.40 s |
-| slow_1p08V_125C | 5 ps | 540.25 | 496.24 | 39.24 | 38.13 | 0.76 s |
-| slow_1p08V_125C | 2 ps | 540.35 | 496.37 | 39.03 | 37.94 | 1.98 s |
+With chgtol below the charge of the smallest device, the truncation error takes short steps wherever a node moves, and the largest step only bounds the quiet stretches. A settling window of 10 ns then costs a few hundred points where uniform 5 ps steps cost 2000. Around an edge the error control takes more points than uniform 10 ps steps, so runs that are short and have short ramps keep the uniform step, and cross a long ramp with the error control. The error control alone (50 ps, trtol 1, chgtol 1e-17) read the 20% and 80% crossings of a fast Q from points 10 to 20 ps apart and put its slew up to 1.75 ps high. So each output drives a sense node in the deck, a source of three tanh steps, each 2% of vdd wide, at 20%, 50% and 80% of vdd, into a 1 pF capacitor, which the error control holds to short steps while Q crosses each threshold. Nothing of the cell connects to it. At chgtol 1e-17 and trtol 1 the internal energy of CLK to Q came out up to 0.03 fJ high at the slower clock slews, where the clock inverters conduct through a whole ramp, which 1e-18 and 0.7 bring within the figures below. Where every state node is held at a read state, the operating point converges in 31 iterations when it starts from stepped conductance (`noopiter`) against 68 from a plain Newton iteration, so those runs take it.
 
-At 5 ps every figure lies within 0.3 ps of the 2 ps one except the typical rise slew, which is 0.32 ps (1.3%) high. At 10 ps the slews are up to 1.6 ps high. A 1 ps run passes in this bench and lies within 0.06 ps of the 2 ps figures.
+We repeated the step study on every run kind that changed, on uptide_dfe_1 and uptide_dfre_1 at both corners, with scripts kept outside the repository. Each built its benches with `bench_for` of uptide/liberty/__main__.py and ran them as a characterisation does: each clock slew of the delay table as one job of seven loads in order, each constraint table in the order of its searches with both held levels of DE, and the pins job whole. The step was set by patching `STEP`, `CONSTRAINT_STEP`, `LONG_RAMP_STEP`, `PINS_STEP` and `LEAKAGE_STEP` (at 7ec9391 the single `STEP` and the copies of `CONSTRAINT_STEP`). Each bench was run at its own steps and at a uniform 1.5 ps with ngspice's own tolerances, as its reference, on cores 0 to 3, one process a core. At 2 ps the CLK to Q run at 2.5074 ns and 0.3 pF stalled at a PWL corner at 28.437 ns in the run and on the repeat in a fresh process, and so did a slow DE setup run, so the reference step is 1.5 ps, which lay within 0.005 ps of 2 ps in delay and 0.03 ps in slew at the three typical CLK to Q points where both ran. The old benches ran at 7ec9391, and ours at 8a412e9, whose figures 15330e4 leaves as they are (the settled CLK to Q to 1 fs and the leakage to 0.01 pW).
 
-The settled CLK to Q sets the push-out limit of every constraint (ps):
+The delay tables, largest error against the reference over all 49 points (delay and slew in ps, internal energy in fJ, and the Newton iterations of a run):
 
-| corner | step | Q rise, 18.6 ps CLK | Q fall, 18.6 ps CLK | Q rise, 2507 ps CLK | Q fall, 2507 ps CLK |
-|---|---|---|---|---|---|
-| typ_1p20V_25C | 2 ps | 323.91 | 299.26 | 781.28 | 768.81 |
-| typ_1p20V_25C | 5 ps | 323.87 | 299.18 | 781.32 | 768.84 |
-| typ_1p20V_25C | 10 ps | 323.73 | 298.86 | 781.63 | 768.91 |
-| typ_1p20V_25C | 20 ps | 323.38 | 297.70 | 781.65 | 770.30 |
-| slow_1p08V_125C | 2 ps | 530.93 | 487.11 | 1177.00 | 1141.49 |
-| slow_1p08V_125C | 5 ps | 530.82 | 486.99 | 1177.03 | 1141.49 |
-| slow_1p08V_125C | 10 ps | 530.56 | 486.56 | 1177.09 | 1141.61 |
-| slow_1p08V_125C | 20 ps | 530.05 | 485.93 | 1177.35 | 1141.71 |
+| cell, table | corner | 7ec9391 delay | slew | energy | iterations | ours: delay | slew | energy | iterations |
+|---|---|---|---|---|---|---|---|---|---|
+| uptide_dfe_1 CLK to Q | typ_1p20V_25C | 0.124 | 0.510 (2.57%) | 0.010 | 7280 | 0.100 | 0.151 (0.02%) | 0.008 | 2668 |
+| uptide_dfe_1 CLK to Q | slow_1p08V_125C | 0.138 | 0.324 (1.04%) | 0.010 | 7523 | 0.074 | 0.160 (0.01%) | 0.005 | 2694 |
+| uptide_dfre_1 CLK to Q | typ_1p20V_25C | 0.125 | 0.437 (1.76%) | 0.009 | 7461 | 0.092 | 0.155 (0.02%) | 0.009 | 2743 |
+| uptide_dfre_1 CLK to Q | slow_1p08V_125C | 0.140 | 0.265 (0.68%) | 0.007 | 7791 | 0.071 | 0.180 (0.02%) | 0.006 | 2765 |
+| uptide_dfre_1 RESET_B to Q | typ_1p20V_25C | 0.156 | 0.217 (0.71%) | | 9208 | 0.048 | 0.126 (0.01%) | | 4027 |
+| uptide_dfre_1 RESET_B to Q | slow_1p08V_125C | 0.170 | 0.147 (0.30%) | | 9538 | 0.100 | 0.120 (0.05%) | | 5664 |
 
-At 10 ps it lies within 0.55 ps of 2 ps, against a push-out allowance of 15 to 59 ps, and at 20 ps it moves by up to 1.56 ps. At 1 ps the two runs with the fast clock stalled at their stop time at each corner and passed on the repeat in a fresh process, so 2 ps is the converged reference.
+The largest slew error in per cent is 2.57% at 7ec9391 and 0.14% now. Under the error control alone RESET_B to Q at the slow corner had its slew up to 0.23 ps (0.09%) high at the pin ramps over 2 ns, more than the 0.15 ps of 5 ps steps, so those points keep 5 ps.
 
-Each search was then run once more at its 2 ps limit, and the excess of CLK to Q over its limit read at each step (ps):
+The constraint runs, largest error against the reference of the settled CLK to Q (6 values), of the excess of CLK to Q over its push-out limit in a capture run at the committed limit of every point of the eight D and DE tables (108 runs), and of the CLK to Q of a recovery run at the committed recovery (ps):
 
-| corner | step | setup of D rising, 18.6 ps slews | hold of D falling, 18.6 ps slews | setup of D rising, 2507 ps slews |
+| cell | corner | 7ec9391 settled | excess | recovery | iterations | ours: settled | excess | recovery | iterations |
+|---|---|---|---|---|---|---|---|---|---|
+| uptide_dfe_1 | typ_1p20V_25C | 0.487 | 1.390 | | 1263 | 0.186 | 0.735 | | 721 |
+| uptide_dfe_1 | slow_1p08V_125C | 0.487 | 1.107 | | 1344 | 0.222 | 0.740 | | 753 |
+| uptide_dfre_1 | typ_1p20V_25C | 0.413 | 1.154 | 0.421 | 1286 | 0.165 | 0.787 | 0.337 | 742 |
+| uptide_dfre_1 | slow_1p08V_125C | 0.495 | 1.090 | 0.518 | 1369 | 0.200 | 0.723 | 0.425 | 774 |
+
+The earlier study, on three points only, found 10 ps within 0.21 ps. Over every point, 10 ps is 1.39 ps off at a hold of D falling with the slowest clock, where the push-out is steep. At 40 ps with trtol 1.5 the slow excess of uptide_dfre_1 came to 1.10 ps, and the first settled runs at 10 ps with the sense node in the deck to 0.53 ps, so we took trtol 1 and 5 ps for the settled runs.
+
+The pins job keeps 5 ps and its measures. Its largest errors are those of 7ec9391 (1.2e-7 pF and 1.2e-6 pJ at uptide_dfe_1 typical) except the typical clock edges of uptide_dfre_1, at 1.20e-6 against 1.09e-6 pJ, whose operating point now holds Q at 1 (next section). Leakage comes from operating points and lies within 0.01 pW of the 7ec9391 figures with the walk at 200 ps, 3950 Newton iterations against 29848 for uptide_dfe_1.
+
+Every PWL corner lies on a 1 ps grid and every stop time on a whole 0.1 ns, since a corner within rounding of the stop time stalled ngspice. A run that still stalls is repeated once in a fresh process, which counts as a second transient, and the saved state it started from is sent to the new process first.
+
+### Cost and changed figures
+
+`python /tmp/speed/measure.py`, which calls `task` of uptide/liberty/__main__.py for every table of the cell and adds up the seconds it returns by kind of run, ran 7ec9391 on cores 2 and 3 and 15330e4 on cores 0 and 1 at the same time, each with 2 workers (s of CPU a transient):
+
+| run kind | uptide_dfe_1 7ec9391 | 15330e4 | uptide_dfre_1 7ec9391 | 15330e4 |
 |---|---|---|---|---|
-| typ_1p20V_25C | 2 ps | -0.95 | -0.94 | -1.51 |
-| typ_1p20V_25C | 5 ps | -0.95 | -0.95 | -1.39 |
-| typ_1p20V_25C | 10 ps | -1.02 | -0.90 | -1.37 |
-| typ_1p20V_25C | 20 ps | -1.17 | -0.38 | 0.41 |
-| slow_1p08V_125C | 2 ps | -0.55 | -0.02 | -3.05 |
-| slow_1p08V_125C | 5 ps | -0.54 | 0.01 | -2.95 |
-| slow_1p08V_125C | 10 ps | -0.64 | -0.02 | -2.84 |
-| slow_1p08V_125C | 20 ps | -0.84 | 0.03 | -2.43 |
+| CLK to Q | 1.172 | 0.505 | 1.485 | 0.608 |
+| RESET_B to Q | | | 1.950 | 0.994 |
+| pins job (a transient) | 3.579 | 1.644 | 6.109 | 2.987 |
+| settled CLK to Q | 0.295 | 0.281 | 0.505 | 0.452 |
+| constraint | 0.213 | 0.114 | 0.273 | 0.148 |
+| CLK pulse width | 0.314 | 0.221 | 0.380 | 0.257 |
+| recovery and removal | | | 0.249 | 0.152 |
+| RESET_B pulse width | | | 0.341 | 0.214 |
+| fixed runs | 1.164 | 0.521 | 1.738 | 0.823 |
+| searches | 0.216 | 0.118 | 0.273 | 0.152 |
+| all | 0.309 | 0.157 | 0.478 | 0.245 |
 
-At 5 ps and 10 ps the excess lies within 0.21 ps of the 2 ps one in every case. At 20 ps it is off by up to 1.92 ps and no longer smooth in the offset, and the slow hold search reached its cap of 12 runs. A constraint run took 0.29 to 0.35 s of CPU at 10 ps and 0.17 s at 20 ps, so we keep 10 ps for the constraint and pulse runs and 5 ps for the delay table.
+The characteriser itself (`python -m uptide.liberty --cell NAME --workers 2`), 7ec9391 on cores 2 and 3 and 15330e4 on cores 0 and 1 at the same time, gave from build/lib/runs.csv:
 
-Every PWL corner lies on a 1 ps grid and every stop time on a whole 0.1 ns, since a corner within rounding of the stop time stalled ngspice. A run that still stalls is repeated once in a fresh process, which counts as a second transient.
+| run | cell | 7ec9391 CPU a transient | 15330e4 | ratio |
+|---|---|---|---|---|
+| first | uptide_dfe_1 | 0.320 s | 0.163 s | 0.51 |
+| second | uptide_dfe_1 | 0.305 s | 0.153 s | 0.50 |
+| first | uptide_dfre_1 | 0.473 s | 0.263 s | 0.56 |
+
+At 2.5 runs a search, the fixed and search costs of uptide_dfe_1 above give 57 x 0.521 + 285 x 0.118 = 63 s for 342 transients a corner, 0.19 s a transient, against 0.37 s at 7ec9391.
+
+The Liberty files of those runs differ as follows, the largest change of each kind of table:
+
+| tables | largest change | reason |
+|---|---|---|
+| CLK to Q and RESET_B to Q delay | 0.18 ps (0.06%) | step errors of either side, within the table above |
+| CLK to Q slew | -0.54 ps (-2.7%), uptide_dfe_1 typical at 0.0966 ns and 0.001 pF | 5 ps steps read a fast Q's slew up to 0.51 ps high |
+| CLK to Q internal energy at the slowest clock | -0.45 fJ (-1.3%) at 0.001 pF | the old window read the leakage over its last 0.5 ns, which at that slew overlapped the end of the clock ramp |
+| CLK to Q rising energy at the slow corner and 0.3 pF | up to +0.16 fJ (+0.6%) | the old window ended with Q still charging its load by a few nA, which it took for leakage |
+| pin capacitance and energy | +0.10 fJ (+0.5%) on the falling clock edge of uptide_dfre_1, typical, and 1e-7 pJ elsewhere | with the switches in the deck the operating point of that run holds Q at 1, so its first clock edge moves Q, and the keeper's node sf_n between series devices keeps another charge |
+| leakage | 0.01 pW | operating points |
+| setup and hold of D and DE | +25.2 ps (+4.4%), uptide_dfre_1 DE setup rising, held 1, typical, at 2.5074 ns DE and 0.0186 ns CLK, and at most 8.8 ps elsewhere | the runs differ in their last digits from the first run on, so a search can take another path. There the fourth run came 4 ps earlier than at 7ec9391 and found Q not switching, so the search ended as a cliff and added the guard of 5% (29 ps) to a passing end 4 ps lower. The 8.8 ps (DE hold falling, slow, held 0) is the end of a search within its 1 ps of push-out on a curve of 0.07 ps per ps, and the other changes end within that tolerance or within the guard of a cliff |
+| recovery and removal | +6.1 ps (+1.2%) | a cliff's passing end within the guard |
+| pulse widths | none | |
 
 ## Run count
 
