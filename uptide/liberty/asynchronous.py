@@ -1,7 +1,7 @@
 import math
 
 from uptide.liberty import search as searching
-from uptide.liberty.bench import (CONSTRAINT, CONSTRAINT_STEP, LOAD_HIGH, LOADED, OPEN_SETTLE, PREPARE,
+from uptide.liberty.bench import (CONSTRAINT, LOAD_HIGH, LOADED, OPEN_SETTLE, PREPARE,
                                     PREPARE_LEAD, PUSH_OUT, RAIL, START, asserted, forced, settle)
 from uptide.liberty.constraint import FIRST_STEP_SHARE, ORDER, predict, start
 from uptide.liberty.pulse import width_start

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from uptide.liberty import search as searching
-from uptide.liberty.bench import (CONSTRAINT, CONSTRAINT_STEP, LOAD_HIGH, LOADED, OPEN_SETTLE, PREPARE,
+from uptide.liberty.bench import (CONSTRAINT, LOAD_HIGH, LOADED, OPEN_SETTLE, PREPARE,
                                     PREPARE_LEAD, PUSH_OUT, RAIL, SETTLED, START)
 from uptide.liberty.spice import SimulationError
 from uptide.liberty.waves import FAST, RAMP

@@ -1,6 +1,6 @@
 from uptide.liberty import search as searching
 from uptide.liberty.constraint import start
-from uptide.liberty.bench import CONSTRAINT, CONSTRAINT_STEP, LOAD_HIGH, LOADED, PREPARE, PREPARE_LEAD, RAIL, START
+from uptide.liberty.bench import CONSTRAINT, LOAD_HIGH, LOADED, PREPARE, PREPARE_LEAD, RAIL, START
 from uptide.liberty.spice import SimulationError
 from uptide.liberty.waves import FAST, RAMP
 

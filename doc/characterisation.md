@@ -6,12 +6,12 @@
 
 The cell table (uptide/cells/table.py) gives the tables a cell gets. Every drawn cell is characterised, or those named with `--cell`. A row with a pin that has no bench yet (SE, SI), or with a clear and a preset together, stops the run with the cell and the pins named. Asynchronous pins are benched from their sense and effect in the row, so uptide_dfre_1 (RESET_B low clears) and uptide_dfs_1 (SET_B low presets) take the same code. Every bench that does not move an asynchronous pin holds it released.
 
-Each table runs in one ngspice process with one thread. The process loads the models and the cell once, and the characteriser then sends it one run after another through its pipe, setting the PWL sources and the load with `alter`. Tables run in parallel, one worker per core, each in its own folder under build/lib/CORNER/CELL/TABLE, and the longest (the DE constraint tables) start first.
+Each table runs in one ngspice process with one thread. The process loads the models and the cell once, and the characteriser then sends it one run after another through its pipe, setting the PWL sources and the load with `alter`. Tables run in parallel, one worker for each CPU that the process may use (`--workers` to change it), each in its own folder under build/lib/CORNER/CELL/TABLE. A table whose searches start from an earlier table waits for it (section "Starts from earlier tables"), the searched tables go first, and among them the longest (the DE constraint and recovery tables).
 
 | table | module | points | what a run does |
 |---|---|---|---|
 | settled CLK to Q | constraint.py | 3 clock slews, Q rising and falling | D moves 1.5 ns before the clock, so Q switches with no push-out; run first and shared by every constraint and pulse table |
-| CLK to Q delay and slew, Q internal energy | clock_to_q.py | 7 by 7 on the kit's index, one job per input slew | loads 0, then Q rises on one CLK edge and falls on the next, so rise and fall come from one run |
+| CLK to Q delay and slew, Q internal energy | clock_to_q.py | 7 by 7 on the kit's index, one job per input slew | loads the value Q holds in the operating point, then Q moves on one CLK edge and back on the next, so rise and fall come from one run |
 | setup and hold of D and DE, each edge of the pin | constraint.py | 3 by 3 on 0.0186, 0.51636 and 2.5074 ns | Q first loads the value that the constrained edge must replace, then the pin moves the given offset before or after the test edge |
 | minimum pulse width, CLK high and low | pulse.py | 3 points | two pulses of the given width in one run must carry a 1 and then a 0 to Q |
 | RESET_B or SET_B to Q delay and slew | asynchronous.py | 7 by 7 on the kit's index, one job per input slew | Q loads the other value from the forced one, the pin asserts with CLK low, is released, Q loads again and the pin asserts with CLK high, so both clock states come from one run |
@@ -30,7 +30,7 @@ In the CLK to Q run the supply's charge is the integral of its current over the 
 
 The held nodes of a state settle through off devices for microseconds, so a supply current averaged a few ns after the last edge read up to 8 times the settled figure. The operating points give the settled one.
 
-Thresholds follow the kit: delay at 50%, slew from 20% to 80%, and input edges are straight ramps whose 20 to 80% time is the index value. Energies are taken from the supply, less leakage over the window and, for a rising Q, less the load's C V squared. The Liberty units are the kit's (ns, pF, pJ, pW).
+Thresholds follow the kit: delay at 50%, slew from 20% to 80%, and input edges are straight ramps whose 20 to 80% time is the index value. Energies are taken from the supply, less leakage over the window and, for a rising Q, less the charge of the load's swing. The Liberty units are the kit's (ns, pF, pJ, pW).
 
 ## Constraints
 
