@@ -14,13 +14,13 @@ module uptide_dfe_1 (CLK, D, DE, Q);
 
 	specify
 		// CLK slew 0.0966 ns, Q load 0.0234 pF
-		(posedge CLK => (Q : D)) = (0.242865, 0.240452);
+		(posedge CLK => (Q : D)) = (0.242817, 0.240457);
 
 		// data and CLK slew 0.51636 ns
-		$setuphold(posedge CLK, posedge D, 0.221413, -0.124392);
-		$setuphold(posedge CLK, negedge D, 0.328996, -0.2547);
-		$setuphold(posedge CLK, posedge DE, 0.307877, -0.165243);
-		$setuphold(posedge CLK, negedge DE, 0.275999, -0.166587);
+		$setuphold(posedge CLK, posedge D, 0.221794, -0.123979);
+		$setuphold(posedge CLK, negedge D, 0.329623, -0.253813);
+		$setuphold(posedge CLK, posedge DE, 0.308354, -0.165247);
+		$setuphold(posedge CLK, negedge DE, 0.276005, -0.167408);
 
 		// CLK slew 0.51636 ns
 		// Hidden from Yosys, because Yosys 0.69 rejects $width under read_verilog -specify

@@ -17,20 +17,20 @@ module uptide_dfre_1 (CLK, D, DE, RESET_B, Q);
 
 	specify
 		// CLK slew 0.0966 ns, Q load 0.0234 pF
-		(posedge CLK => (Q : D)) = (0.273002, 0.256302);
+		(posedge CLK => (Q : D)) = (0.27298, 0.256303);
 
 		// RESET_B slew 0.0966 ns, Q load 0.0234 pF
-		(negedge RESET_B => (Q : 1'b0)) = 0.224042;
+		(negedge RESET_B => (Q : 1'b0)) = 0.224041;
 
 		// data and CLK slew 0.51636 ns, checked while RESET_B is high
-		$setuphold(posedge CLK &&& RESET_B, posedge D, 0.222955, -0.112951);
-		$setuphold(posedge CLK &&& RESET_B, negedge D, 0.321935, -0.248272);
-		$setuphold(posedge CLK &&& RESET_B, posedge DE, 0.300643, -0.160847);
-		$setuphold(posedge CLK &&& RESET_B, negedge DE, 0.268586, -0.156515);
+		$setuphold(posedge CLK &&& RESET_B, posedge D, 0.222857, -0.113735);
+		$setuphold(posedge CLK &&& RESET_B, negedge D, 0.321687, -0.248692);
+		$setuphold(posedge CLK &&& RESET_B, posedge DE, 0.300896, -0.160852);
+		$setuphold(posedge CLK &&& RESET_B, negedge DE, 0.268592, -0.157565);
 
 		// RESET_B and CLK slew 0.51636 ns
 		// One check, because $recovery and $removal take no negative limit
-		$recrem(posedge RESET_B, posedge CLK, -0.0506407, 0.153135);
+		$recrem(posedge RESET_B, posedge CLK, -0.0470911, 0.153207);
 
 		// CLK and RESET_B slew 0.51636 ns
 		// Hidden from Yosys, because Yosys 0.69 rejects $width under read_verilog -specify

@@ -17,18 +17,18 @@ module uptide_dfs_1 (CLK, D, SET_B, Q);
 
 	specify
 		// CLK slew 0.0966 ns, Q load 0.0234 pF
-		(posedge CLK => (Q : D)) = (0.276855, 0.325954);
+		(posedge CLK => (Q : D)) = (0.276812, 0.325921);
 
 		// SET_B slew 0.0966 ns, Q load 0.0234 pF
-		(negedge SET_B => (Q : 1'b1)) = 0.249794;
+		(negedge SET_B => (Q : 1'b1)) = 0.249804;
 
 		// data and CLK slew 0.51636 ns, checked while SET_B is high
-		$setuphold(posedge CLK &&& SET_B, posedge D, 0.198503, -0.120119);
-		$setuphold(posedge CLK &&& SET_B, negedge D, 0.199565, -0.0626618);
+		$setuphold(posedge CLK &&& SET_B, posedge D, 0.198448, -0.119596);
+		$setuphold(posedge CLK &&& SET_B, negedge D, 0.200148, -0.0606005);
 
 		// SET_B and CLK slew 0.51636 ns
 		// One check, because $recovery and $removal take no negative limit
-		$recrem(posedge SET_B, posedge CLK, -0.0464467, 0.149251);
+		$recrem(posedge SET_B, posedge CLK, -0.0464448, 0.149299);
 
 		// CLK and SET_B slew 0.51636 ns
 		// Hidden from Yosys, because Yosys 0.69 rejects $width under read_verilog -specify
