@@ -88,12 +88,12 @@ Findings R1 to R9 come from *Design review of the plan*, R10 to R14 from its sec
      - The CI budget left out the block flow, which takes the cores of characterisation on 2 cores, the kit reference flops and the planted faults, and its 250 s a cell did not follow from its own rates. Counted from their tables, the nine core cells have 807 fixed runs and 1,260 searches a corner, and at 2.5 runs a search and 0.4 s a transient the whole run came to 64.4 min on 2 cores.
      - high
      - Characterisation is counted per cell from its fixed runs and searches, and the CI table counts the block flow, the kit reference flops and the faults. ``.ci/run`` prints the same table from the run's own figures.
-     - ``python -m uptide.budget``, the budget stage of .ci/run, reads the stage times that .ci/run writes to build/ci/stages.tsv, build/lib/runs.csv and the sign-off's report.json, and projects the nine core cells into the rows of the plan's table, with each cell's fixed runs and searches from ``planned`` in uptide/liberty/__main__.py. A stage that runs one process at a time counts at its whole CPU. The stage fails where a figure cannot be read, and where the projection and the row ``plan:budget:ci`` of signoff/pending disagree. tests/test_budget.py holds a hand-worked projection, runs.csv with a missing column and with a garbled number, a missing report section, and projections just over and under 60 min with and without the row. FIGURES_R16
+     - ``python -m uptide.budget``, the budget stage of .ci/run, reads the stage times that .ci/run writes to build/ci/stages.tsv, build/lib/runs.csv and the sign-off's report.json, and projects the nine core cells into the rows of the plan's table, with each cell's fixed runs and searches from ``planned`` in uptide/liberty/__main__.py. A stage that runs one process at a time counts at its whole CPU. The stage fails where a figure cannot be read, and where the projection and the row ``plan:budget:ci`` of signoff/pending disagree. tests/test_budget.py holds a hand-worked projection, runs.csv with a missing column and with a garbled number, a missing report section, and projections just over and under 60 min with and without the row. Held to two CPUs on a fresh clone of 21bd991, .ci/run took 17.0 min of wall time and projected the nine core cells at 42.1 min on 2 cores, characterisation 20.7 min of it, so ``plan:budget:ci`` is gone. Runs per search stay above 2.5 and stand as ``plan:budget:characterisation``.
    * - R17
      - The second held level of DE lies 18 to 387 ps from the first, so the first level's value is no start for it: at the slowest point of setup of DE rising the levels lay at 71 and 331 ps, and a search started at 71 ps took 11 to 13 runs. Scaling the typical setup by the settled CLK to Q ratio (1.51) started the slow corner at 107 ps where the limit was 176 ps, 2.48 times typical, and the search took 8 or 9 runs.
      - medium
      - The slow corner starts from the typical table and the second level from the first, and a cell from the cell it follows, each from the known points near the one searched (*Characterisation*, section "Starts from earlier tables"). The characteriser takes the earlier table's departure from the slew model at the point, which started the points of the 7ec9391 tables 11 ps from their value at the median where the ratio at the nearest point was 31 ps off, and the second level 12 ps off where the gap at the nearest point was 28 ps off.
-     - tests/test_continuation.py on push-out curves swept on the extracted uptide_dfe_1 (setup of DE rising): the slow table from the typical one, the second level's slowest point from the first level, and a search one run short of its cap, which must fail. The cell has been resized since the review, and its levels now lie at 206 and 407 ps at the slowest point, where a start from the first level alone takes 8 runs and the start from the neighbours 4. build/lib/runs.csv gives the runs per search of each cell and corner. FIGURES_R17
+     - tests/test_continuation.py on push-out curves swept on the extracted uptide_dfe_1 (setup of DE rising): the slow table from the typical one, the second level's slowest point from the first level, and a search one run short of its cap, which must fail. The cell has been resized since the review, and its levels now lie at 206 and 407 ps at the slowest point, where a start from the first level alone takes 8 runs and the start from the neighbours 4. build/lib/runs.csv gives the runs per search of each cell and corner. In the .ci/run of 21bd991 the three drawn cells took 3.41, 3.12 and 3.83 runs a search over both corners, against 4.61, 4.76 and 5.02 at 7ec9391, and the slow corner 3.03, 3.34 and 3.35.
    * - S1
      - In a reset cell with CLK low and DE low, a short RESET_B pulse can end before the small slave feedback NAND has settled, so the slave and b1 return to the old value. A clock edge at the recovery time still copies the reset from the master, so search and bench pass, but with a later edge the master has reloaded the old value and the reset is lost at a legal width. Pulses while CLK is high are not measured at all, and there uptide_dfr_4 must flip its master through a small feedback NAND.
      - high

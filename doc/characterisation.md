@@ -99,7 +99,7 @@ write_levels(runs / 'select_levels.csv', levels)
 "
 ```
 
-It started 2300 transients in 37 min of wall time. The eight written tables are identical to the DE tables of the committed lib/ files. At the fastest point (both slews 0.0186 ns) and the slowest (both 2.5074 ns) the levels gave these values (ps):
+It started 2300 transients in 37 min of wall time. The eight written tables were identical to the DE tables of the lib/ files then committed. At the fastest point (both slews 0.0186 ns) and the slowest (both 2.5074 ns) the levels gave these values (ps):
 
 | corner | table | fastest, held 0 | fastest, held 1 | slowest, held 0 | slowest, held 1 |
 |---|---|---|---|---|---|
@@ -132,7 +132,7 @@ The asserting arc is run in both clock states in one run, and each figure takes 
 
 ### Recovery and removal
 
-The pin is released the given offset before (recovery) or after (removal) a rising edge of CLK, with DE high and D at 1 for a clear, so that the edge loads a 1 wherever the release comes early enough. At recovery the edge must load the 1 with CLK to Q within 5% of its settled value. At removal Q must not move, so it must stay on its side of half the supply and end at its rail. Both limits end in a cliff, so both are searched with bisection inside the bracket and written as the passing end of the final bracket plus the guard of max(5 ps, 5%), with the bracket narrower than the guard (design review R4). The first run comes from the slew model, taken as for setup (recovery) and hold (removal), and the run cap is the same 16 runs.
+The pin is released the given offset before (recovery) or after (removal) a rising edge of CLK, with DE high and D at 1 for a clear, so that the edge loads a 1 wherever the release comes early enough. At recovery the edge must load the 1 with CLK to Q within 5% of its settled value. At removal Q must not move, so it must stay on its side of half the supply and end at its rail. Both limits end in a cliff, so both are searched with bisection inside the bracket and written as the passing end of the final bracket plus the guard of max(5 ps, 5%), with the bracket narrower than the guard (design review R4). The first point of a table starts on the passing side, at 0.2 (recovery) and 0.8 (removal) of the settled CLK to Q, near where the drawn cells release at the fastest point (recovery 3 to 9 ps, removal 76 ps, typical), and later points come from the slew model, taken as for setup (recovery) and hold (removal), or from an earlier table. The run cap is the same 16 runs.
 
 ### Pulse width
 
@@ -236,42 +236,51 @@ The Liberty files of those runs differ as follows, the largest change of each ki
 
 ## Run count
 
-The characteriser counts the transients it starts and writes, per cell and corner, the transients, the searches, the transients started by searches, the runs per search and the CPU (its own and that of the ngspice processes it waited for) to build/lib/runs.csv. .ci/run prints the file after the stage.
+The characteriser counts the transients it starts and writes, per cell and corner, the transients, the searches, the transients started by searches, the runs per search and the CPU (its own and that of the ngspice processes it waited for) to build/lib/runs.csv. .ci/run prints the file after the stage, and its budget stage projects the nine core cells from it.
 
-The table list of a cell predicts its count (design review R12). uptide_dfe_1 has 57 fixed runs (CLK to Q 49, settled CLK to Q 6, pin capacitance and leakage 2) and 114 searches (D 36, DE 72 for its two held levels, CLK pulse width 6), so at 3 runs per search it needs 399 transients a corner. The run that wrote the committed files, on the resized cell of doc/output_stage.md (`python -m uptide.liberty --out build/lib`, both corners at once with 8 workers, with `python -m uptide.sizing` running beside it at the end), gave:
+The table list of a cell gives its count (design review R12, `planned` in uptide/liberty/__main__.py). uptide_dfe_1 has 57 fixed runs (CLK to Q 49, settled CLK to Q 6, pin capacitance and leakage 2) and 114 searches (D 36, DE 72 for its two held levels, CLK pulse width 6). uptide_dfre_1 and uptide_dfs_1 add 49 fixed runs for their asynchronous pin to Q and 27 searches (recovery and removal 18, pulse width in three cases 9), and uptide_dfs_1 has no DE, so 106 fixed runs each and 141 and 69 searches. A run that stalls is repeated in a fresh process and counts twice, so runs.csv can show a few fixed runs more. The nine core cells have 807 fixed runs and 1,260 searches a corner.
 
-| corner | predicted at 3 runs per search | transients | runs per search | CPU | CPU per transient |
-|---|---|---|---|---|---|
-| typ_1p20V_25C | 399 | 565 | 4.46 | 323 s | 0.57 s |
-| slow_1p08V_125C | 399 | 600 | 4.76 | 340 s | 0.57 s |
+In .ci/run on a fresh clone of 21bd991, held to two CPUs (`taskset -c 0,1`) with the register block's flow beside it, the stage took 669.9 s of CPU and 431 s of wall time, and runs.csv gave:
 
-It took 99 s of wall time.
+| cell | corner | fixed runs | searches | transients | runs per search | CPU | CPU per transient |
+|---|---|---|---|---|---|---|---|
+| uptide_dfe_1 | typ_1p20V_25C | 57 | 114 | 489 | 3.79 | 90.5 s | 0.185 s |
+| uptide_dfe_1 | slow_1p08V_125C | 57 | 114 | 402 | 3.03 | 77.1 s | 0.192 s |
+| uptide_dfre_1 | typ_1p20V_25C | 106 | 141 | 515 | 2.90 | 139.8 s | 0.271 s |
+| uptide_dfre_1 | slow_1p08V_125C | 107 | 141 | 578 | 3.34 | 181.3 s | 0.314 s |
+| uptide_dfs_1 | typ_1p20V_25C | 107 | 69 | 405 | 4.32 | 94.5 s | 0.233 s |
+| uptide_dfs_1 | slow_1p08V_125C | 106 | 69 | 337 | 3.35 | 86.5 s | 0.257 s |
 
-uptide_dfre_1 adds 49 fixed runs (RESET_B to Q) and 27 searches (recovery and removal 18, RESET_B pulse width in three cases 9), so 106 fixed runs and 141 searches, and at 3 runs per search it needs 529 transients a corner. `python -m uptide.liberty --out build/lib --workers 2` on the extracted uptide_dfe_1 and uptide_dfre_1 gave (build/lib/runs.csv):
+At 7ec9391 the same stage, held to two CPUs as well, took 1586.1 s of CPU and 886 s of wall time, with 4.46 to 5.04 runs per search and 0.35 to 0.50 s a transient. Every cell now takes at most 0.33 s a transient, and the same run gives the same runs.csv counts and Liberty files every time (the rebuilt check of `signoff run` compares them with the committed ones, and a test runs one table twice).
 
-| cell | corner | predicted at 3 runs per search | transients | runs per search | CPU | CPU per transient |
-|---|---|---|---|---|---|---|
-| uptide_dfe_1 | typ_1p20V_25C | 399 | 565 | 4.46 | 165 s | 0.29 s |
-| uptide_dfe_1 | slow_1p08V_125C | 399 | 600 | 4.76 | 182 s | 0.30 s |
-| uptide_dfre_1 | typ_1p20V_25C | 529 | 763 | 4.64 | 314 s | 0.41 s |
-| uptide_dfre_1 | slow_1p08V_125C | 529 | 796 | 4.87 | 345 s | 0.43 s |
+The runs per search stay above the budget's 2.5. At the typical corner the first point of each table that follows no other starts on the passing side from the settled CLK to Q and takes 5 to 10 runs, the points that extend an axis start 20 to 60 ps off and take 3 to 5, and the recovery and removal tables are cliffs, whose bracket must close within the guard, and take 4 to 12 (10 and 12 at the slowest RESET_B slew, where the recovery does not scale with the corner). Points with three known neighbours take 2 or 3 runs, and so do most points of the slow corner. uptide_dfre_1, which follows uptide_dfe_1, took 2.90 runs a search at the typical corner where uptide_dfs_1, which follows no cell, took 4.32. The figure stands on signoff/pending as `plan:budget:characterisation`.
 
-The run took 503 s of wall time, and its uptide_dfe_1 tables equal the committed ones. Recovery and removal take 6 to 8 runs a search, because both are cliffs whose bracket must close to within the guard.
+### Side by side with 7ec9391
 
-Before the cell was resized, at 9067579, the same characteriser started 579 and 632 transients at 4.58 and 5.04 runs per search, with 311 and 368 s of CPU in 114 s when run alone. In .ci/run at 9067579 on a fresh clone, with the register block's flow beside it, that stage took 854.6 s of CPU (0.71 s a transient) and 150 s of wall time, and the whole run 2214.6 s of CPU, 18.5 min on 2 cores. The characteriser of 84874a9 started 1881 and 1893 transients for the same tables, at about 1.05 s each. The count per table at 9067579 was:
+The characteriser of 7ec9391, in a worktree of its own with the same extracted netlists, and that of a3e7df5, whose characteriser wrote the committed Liberty files, ran at the same time on uptide_dfe_1, each held to two CPUs of its own (`taskset -c 2,3` and `taskset -c 0,1`, `python -m uptide.liberty --cell uptide_dfe_1 --workers 2`), twice:
 
-| table | typ_1p20V_25C | slow_1p08V_125C |
-|---|---|---|
-| settled CLK to Q | 6 | 6 |
-| CLK to Q, 7 jobs | 49 | 49 |
-| pins and leakage | 2 | 2 |
-| setup of D rising, falling | 34, 40 | 49, 35 |
-| hold of D rising, falling | 36, 52 | 44, 63 |
-| setup of DE rising, falling | 90, 73 | 86, 77 |
-| hold of DE rising, falling | 79, 103 | 88, 115 |
-| CLK pulse width high, low | 8, 7 | 9, 9 |
+| run | 7ec9391 transients | CPU | CPU a transient | ours: transients | CPU | CPU a transient | ratio a transient | ratio of CPU |
+|---|---|---|---|---|---|---|---|---|
+| first | 1165 | 389.4 s | 0.334 s | 891 | 168.9 s | 0.190 s | 0.57 | 0.43 |
+| second | 1165 | 395.2 s | 0.339 s | 891 | 174.7 s | 0.196 s | 0.58 | 0.44 |
 
-Over the 16 constraint tables of both corners at 9067579, the points with three neighbours took 3.5 to 4.2 runs on average, the points that extend an axis 4.3 to 6.0, and the first point of each table 8.4, since it starts on the passing side. The most that one search took was 14 runs, against its cap of 16. The fixed slopes and the root model place the first run of an axis point tens of ps from the limit, and the push-out curves are too convex near their crossing for one secant step from a wide bracket. The pulse widths at the two slower slews are set by the narrowest pulse that the clock ramps can form, and each needs one run. Neither the runs per search nor the CPU per transient meets the budget, and both stand on signoff/pending.
+The new benches alone, with the old searches, gave 0.50 and 0.51 a transient (section "Cost and changed figures"). The continued searches start 274 fewer search runs, and the fixed runs, which cost 4 times as much as a search run, then weigh more in the figure a transient, so that figure misses the budget's 0.55 while the cell's CPU falls to 0.43 of the old.
+
+## Differences from 7ec9391
+
+The committed Liberty files now come from the continued searches on the new benches. Against those of 7ec9391, the largest change of each kind of table over the three cells and both corners is (section "Cost and changed figures" gives the benches' share alone):
+
+| tables | largest change | where | reason |
+|---|---|---|---|
+| CLK pulse width | -65.3 ps (-1.45%) | uptide_dfre_1, typical, 2.5074 ns | at the slower slews the width is the narrowest pulse that the ramps form plus the guard of 5%, and the passing end now lies lower inside the guard, so the two may differ by up to one guard (215 ps here) |
+| recovery | +30.1 ps (+3.1%) | uptide_dfre_1 RESET_B, typical, 2.5074 ns RESET_B and 0.0186 ns clock slew | a cliff, written as the passing end of a bracket narrower than the guard (50 ps) plus the guard |
+| setup of DE | -22.8 ps (-2.3%) | uptide_dfe_1, slow, falling, 2.5074 ns data and 0.0186 ns clock slew | a cliff where Q must not move, within one guard (49 ps) |
+| hold of D | -19.6 ps (-10.3%) | uptide_dfre_1, slow, falling, fastest point | a shallow curve, 0.08 ps of push-out per ps of offset near the crossing. A sweep in 5 ps steps crosses the threshold between -215 and -210 ps, and the new value (-210.5 ps, 0.4 ps of push-out below the threshold) lies there, where the search of 7ec9391 ended 20 ps on the passing side |
+| hold of DE | -12.1 ps (-2.9%) | uptide_dfre_1, slow, rising, 0.51636 ns data and 0.0186 ns clock slew | a cliff, within one guard |
+| setup of D | -3.8 ps (-0.6%) | uptide_dfe_1, slow, falling, 0.51636 ns data and 0.0186 ns clock slew | end of the search within 1 ps of push-out |
+| removal | -12.0 ps (-3.2%) | uptide_dfs_1 SET_B, slow, slowest point | a cliff, within one guard |
+| asynchronous pulse width | -12.0 ps (-4.2%) | uptide_dfs_1 SET_B, slow, fastest slew | a cliff, within one guard |
+| delays, slews, energies, capacitance, leakage | as in section "Cost and changed figures" | | the benches |
 
 ## Differences from 84874a9
 
@@ -301,7 +310,7 @@ The delay and slew tables agree with 84874a9 within 0.3 ps at both corners. The 
 
 ## Results
 
-At the kit's reference point (CLK slew 96.6 ps, load 23.4 fF, constraints with both slews at 96.6 ps, read from the committed tables by linear interpolation between grid points), typical corner, beside the kit's sg13g2_dfrbpq_1 from its own Liberty file:
+The figures of this section were read from the Liberty files of 7ec9391, and those committed now differ from them by no more than section "Differences from 7ec9391" gives. At the kit's reference point (CLK slew 96.6 ps, load 23.4 fF, constraints with both slews at 96.6 ps, read from the tables by linear interpolation between grid points), typical corner, beside the kit's sg13g2_dfrbpq_1 from its own Liberty file:
 
 | figure | uptide_dfe_1 | sg13g2_dfrbpq_1 |
 |---|---|---|
@@ -316,7 +325,7 @@ The resized cell (doc/output_stage.md) is a little faster than the kit's flop fr
 
 ### uptide_dfre_1
 
-These figures come from the committed Liberty files, written by the run of section Run count on the extracted cell. The clear arc and CLK to Q are read at the kit's reference point (slew 0.0966 ns, load 0.0234 pF), and the recovery and removal at the fastest point (both slews 0.0186 ns), beside the kit's sg13g2_dfrbpq_1 from its own Liberty files:
+These figures come from the Liberty files of 7ec9391, on the extracted cell. The clear arc and CLK to Q are read at the kit's reference point (slew 0.0966 ns, load 0.0234 pF), and the recovery and removal at the fastest point (both slews 0.0186 ns), beside the kit's sg13g2_dfrbpq_1 from its own Liberty files:
 
 | figure | typ_1p20V_25C | kit, typ | slow_1p08V_125C | kit, slow |
 |---|---|---|---|---|
