@@ -205,3 +205,44 @@ def test_one_table_run_twice_gives_the_same_widths_and_runs(tmp_path):
             bench.close()
         runs.append((widths, [[(run.offset, run.passed) for run in search.trace] for search in searches], points))
     assert runs[0] == runs[1]
+
+
+# ORDER OF THE JOBS
+
+def test_slow_tables_wait_for_the_typical_and_a_following_cell_for_the_one_it_follows():
+    from uptide.liberty.__main__ import earlier, reference_corner, tables
+    typical, slow = corners()
+    reference = reference_corner([typical, slow])
+    dfe, dfre = table_row("uptide_dfe_1"), table_row("uptide_dfre_1")
+    names = [dfe.name, dfre.name]
+    lists = {row.name: tables(row) for row in (dfe, dfre)}
+    assert earlier(dfre, "DE_setup_rise", slow, reference, names, lists) == [("uptide_dfre_1", "DE_setup_rise",
+                                                                              typical.name)]
+    assert earlier(dfre, "DE_setup_rise", typical, reference, names, lists) == [("uptide_dfe_1", "DE_setup_rise",
+                                                                                 typical.name)]
+    assert earlier(dfre, "RESET_B_recovery_rise", typical, reference, names, lists) == []
+    assert earlier(dfre, "clock_to_q_0", slow, reference, names, lists) == []
+    assert earlier(dfre, "DE_setup_rise", typical, reference, [dfre.name], lists) == []
+
+
+@pytest.mark.parametrize("here, there", [({(0.0186, "rise"): 0.3}, {(0.0186, "rise"): 0.2}),
+                                         ({(slew, edge): 0.3 for slew in CONSTRAINT for edge in ("rise", "fall")},
+                                          {(slew, edge): 0.0 for slew in CONSTRAINT for edge in ("rise", "fall")})])
+def test_missing_or_zero_settled_delay_gives_no_ratio(here, there):
+    from uptide.liberty.__main__ import CharacterisationError, ratios
+    with pytest.raises(CharacterisationError, match="no settled CLK to Q"):
+        ratios(here, there)
+
+
+def test_ratio_is_the_mean_of_the_two_edges():
+    from uptide.liberty.__main__ import ratios
+    here = {(slew, edge): (0.3 if edge == "rise" else 0.4) for slew in CONSTRAINT for edge in ("rise", "fall")}
+    there = {(slew, edge): 0.2 for slew in CONSTRAINT for edge in ("rise", "fall")}
+    assert ratios(here, there) == {slew: pytest.approx(1.75) for slew in CONSTRAINT}
+
+
+def test_a_job_whose_earlier_values_are_missing_fails():
+    from uptide.liberty.__main__ import CharacterisationError, starts_for
+    with pytest.raises(CharacterisationError, match="no values of uptide_dfe_1 at typ_1p20V_25C"):
+        starts_for(("uptide_dfre_1", "D_setup_rise", "typ_1p20V_25C"),
+                   [("uptide_dfe_1", "D_setup_rise", "typ_1p20V_25C")], {}, {})

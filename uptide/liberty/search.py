@@ -103,10 +103,6 @@ def find(measure, guess, step, where, cap=CAP, cliff=False, slope=None, threshol
     def done(item):
         return item.passed and item.excess is not None and item.excess >= -TOLERANCE
 
-    def secant(first, second, aim):
-        """Offset where the line through two runs reaches `aim` (0 for the target)."""
-        return second.offset + (aim - height(second)) * (second.offset - first.offset) / (height(second) - height(first))
-
     default = PASSING_SLOPE if threshold is None else -1 / (SPAN * threshold / (PUSH_OUT - 1))
     if slope is None or not math.isfinite(slope) or slope >= 0:
         slope = default
