@@ -2,7 +2,8 @@ import math
 
 from uptide.liberty import search as searching
 from uptide.liberty.bench import (CONSTRAINT, LOAD_HIGH, LOADED, OPEN_SETTLE, PREPARE,
-                                    PREPARE_LEAD, PUSH_OUT, RAIL, START, asserted, forced, settle)
+                                    PREPARE_LEAD, PUSH_OUT, RAIL, START, asserted, forced, settle,
+                                    settling)
 from uptide.liberty.constraint import FIRST_STEP_SHARE, ORDER, predict, start
 from uptide.liberty.pulse import width_start
 from uptide.liberty.spice import SimulationError
@@ -37,7 +38,7 @@ class AsynchronousPins:
         found = self.arcs.setdefault((name, slew), [])
         # Q settles after the pin in a window that follows its delay and slew at smaller loads
         # (see clock_to_q); the clock edge that loads the other value gets settle(load)
-        window = max(self.settling(found, load, edge_word(value).lower(), "delay", "transition"), half + 0.3)
+        window = max(settling(found, load, edge_word(value).lower(), "delay", "transition"), half + 0.3)
         waves = {self.row.clock: self.wave(0, []), self.row.data[0]: self.wave(1 - value, []),
                  name: self.wave(1 - on, [])}
         waves.update({select: self.wave(1, []) for select in self.selects})

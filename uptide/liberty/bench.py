@@ -226,7 +226,6 @@ class Bench:
             return LONG_RAMP_STEP
         return SETTLED_STEP if settled else CONSTRAINT_STEP
 
-    settling = staticmethod(settling)
 
     @property
     def quiet(self):

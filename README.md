@@ -152,7 +152,7 @@ signoff/pending holds one row for each item that is not met or not built yet, as
 
 The run fails when any stage fails, or when the sign-off ends in anything but `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
-Each stage is marked serial when it runs one process at a time and parallel when it keeps both cores busy. On exit, failed or not, `.ci/run` writes the user, system and wall time and the mark of every stage that ran to build/ci/stages.tsv and prints them with an estimate for 2 cores, in which a serial stage counts at its whole CPU and a parallel one at half. The block flow counts with its own CPU, since on 2 cores it takes the cores of characterisation. The projection follows in the same summary.
+Each stage is marked serial when it runs one process at a time and parallel when it keeps both cores busy. On exit, failed or not, `.ci/run` writes the user, system and wall time and the mark of every stage that ran to build/ci/stages.tsv and prints them with an estimate for 2 cores, in which a serial stage counts at its whole CPU and a parallel one at half. The block flow counts with its own CPU, since on 2 cores it takes the cores of characterisation. Where the run stops before the budget stage, the projection follows in the same summary.
 
 The budget stage prints the cost of each drawn cell in the stages that grow with the cells, and projects the nine core cells (the cells of the cell table whose release starts with "first") into the rows of the plan's CI table for two CPUs:
 
