@@ -251,7 +251,7 @@ In .ci/run on a fresh clone of 21bd991, held to two CPUs (`taskset -c 0,1`) with
 | uptide_dfs_1 | typ_1p20V_25C | 107 | 69 | 405 | 4.32 | 94.5 s | 0.233 s |
 | uptide_dfs_1 | slow_1p08V_125C | 106 | 69 | 337 | 3.35 | 86.5 s | 0.257 s |
 
-The two-CPU .ci/run of c289a20, on the same machine an hour later, took about a quarter more CPU in every stage, the characterisation 844.9 s and 547 s of wall time with the same counts, and there uptide_dfre_1 took 0.35 and 0.38 s a transient. At 7ec9391 the same stage, held to two CPUs as well, took 1586.1 s of CPU and 886 s of wall time, with 4.46 to 5.04 runs per search and 0.35 to 0.50 s a transient. Every cell took at most 0.33 s a transient in the run of 21bd991 but not in that of c289a20, and the same run gives the same runs.csv counts and Liberty files every time (the rebuilt check of `signoff run` compares them with the committed ones, and a test runs one table twice).
+The two-CPU .ci/run of c289a20, on the same machine an hour later, took about a quarter more CPU in every stage, the characterisation 844.9 s and 547 s of wall time with the same counts, and there uptide_dfre_1 took 0.35 and 0.38 s a transient. That of 27ab571 took 891.2 s of CPU, with 0.24 to 0.41 s a transient. At 7ec9391 the same stage, held to two CPUs as well, took 1586.1 s of CPU and 886 s of wall time, with 4.46 to 5.04 runs per search and 0.35 to 0.50 s a transient. Every cell took at most 0.33 s a transient in the run of 21bd991 but not in those of c289a20 and 27ab571, and the same run gives the same runs.csv counts and Liberty files every time (the rebuilt check of `signoff run` compares them with the committed ones, and a test runs one table twice).
 
 The runs per search stay above the budget's 2.5. At the typical corner the first point of each table that follows no other starts on the passing side from the settled CLK to Q and takes 5 to 10 runs, the points that extend an axis start 20 to 60 ps off and take 3 to 5, and the recovery and removal tables are cliffs, whose bracket must close within the guard, and take 4 to 12 (10 and 12 at the slowest RESET_B slew, where the recovery does not scale with the corner). Points with three known neighbours take 2 or 3 runs, and so do most points of the slow corner. uptide_dfre_1, which follows uptide_dfe_1, took 2.90 runs a search at the typical corner where uptide_dfs_1, which follows no cell, took 4.32. The figure stands on signoff/pending as `plan:budget:characterisation`.
 
