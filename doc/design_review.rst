@@ -3,7 +3,7 @@ Design review
 
 The plan of the library was read against the requirements and the locked limits in more than one review. Each finding below is a case in which the plan, as it then stood, gave a cell or a run that fails. We keep every finding here with its fix and the test or run that covers it. Where that test or run is not built yet, the row of signoff/pending that stands for it is named instead, and the finding stays open until the row is gone.
 
-Findings R1 to R9 come from *Design review of the plan*, R10 to R14 from its section "Review of the second plan change", which read the plan's Circuit, Sizing, Characterisation and Budgets sections as they were changed after the first cell was built and measured, and R16 and R17 from its section "Review of the third plan change", which read the continuation in the searches and the budgets. R15 and R18 of that section are not taken up here yet. S1 and S2 come from *Cases from a second review of the plan*, which found them by reading the plan. S2 is part of the characteriser. S1 and R10 concern cells with set or reset. uptide_dfre_1 and uptide_dfs_1 are drawn, and both findings have been simulated on their extracted netlists.
+Findings R1 to R9 come from *Design review of the plan*, R10 to R14 from its section "Review of the second plan change", which read the plan's Circuit, Sizing, Characterisation and Budgets sections as they were changed after the first cell was built and measured, and R16 and R17 from its section "Review of the third plan change", which read the continuation in the searches and the budgets. R15 and R18 of that section are not taken up here yet. S1 and S2 come from *Cases from a second review of the plan*, which found them by reading the plan. P1 was found by a power-up simulation of the extracted cells. S2 is part of the characteriser. S1 and R10 concern cells with set or reset. uptide_dfre_1 and uptide_dfs_1 are drawn, and both findings have been simulated on their extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +94,11 @@ Findings R1 to R9 come from *Design review of the plan*, R10 to R14 from its sec
      - medium
      - The slow corner starts from the typical table and the second level from the first, and a cell from the cell it follows, each from the known points near the one searched (*Characterisation*, section "Starts from earlier tables"). The characteriser takes the earlier table's departure from the slew model at the point, which started the points of the 7ec9391 tables 11 ps from their value at the median where the ratio at the nearest point was 31 ps off, and the second level 12 ps off where the gap at the nearest point was 28 ps off.
      - tests/test_continuation.py on push-out curves swept on the extracted uptide_dfe_1 (setup of DE rising): the slow table from the typical one, the second level's slowest point from the first level, and a search one run short of its cap, which must fail. The cell has been resized since the review, and its levels now lie at 206 and 407 ps at the slowest point, where a start from the first level alone takes 8 runs and the start from the neighbours 4. build/lib/runs.csv gives the runs per search of each cell and corner. In the .ci/run of 21bd991 the three drawn cells took 3.41, 3.12 and 3.83 runs a search over both corners, against 4.61, 4.76 and 5.02 at 7ec9391, and the slow corner 3.03, 3.34 and 3.35.
+   * - P1
+     - The Verilog models started Q at 0, where the extracted cells power up at either rail.
+     - medium
+     - The model writer leaves Q unknown until an input sets it.
+     - Spec rows power_up_CELL at both corners, and tests/test_powerup.py.
    * - S1
      - In a reset cell with CLK low and DE low, a short RESET_B pulse can end before the small slave feedback NAND has settled, so the slave and b1 return to the old value. A clock edge at the recovery time still copies the reset from the master, so search and bench pass, but with a later edge the master has reloaded the old value and the reset is lost at a legal width. Pulses while CLK is high are not measured at all, and there uptide_dfr_4 must flip its master through a small feedback NAND.
      - high

@@ -9,6 +9,7 @@ import pytest
 
 from uptide.cells import table as celltable
 from uptide.kitcheck import LibertyError
+from uptide.powerup import model_levels
 from uptide.verilog import AsynchronousTiming, ModelError, Timing, build, main, model as cell_model, render
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -333,7 +334,7 @@ def test_iverilog_applies_rise_and_fall_delays(tmp_path):
     # clear at 50 ns, released at 80 ns with DE low until 120 ns; CLK rises every 40 ns from 20 ns
     ("dfre", CLEAR, "tb_dfre.v", ["Q 1 at 21.110", "Q 0 at 65.110", "Q 1 at 141.110"]),
     # set at 50 ns with D low, released at 80 ns
-    ("dfs", PRESET, "tb_dfs.v", ["Q 1 at 65.110", "Q 0 at 102.110"]),
+    ("dfs", PRESET, "tb_dfs.v", ["Q 0 at 22.110", "Q 1 at 65.110", "Q 0 at 102.110"]),
 ])
 def test_iverilog_clears_and_sets(name, cell, bench, changes, tmp_path):
     path = tmp_path / f"{cell}.v"
@@ -343,9 +344,19 @@ def test_iverilog_clears_and_sets(name, cell, bench, changes, tmp_path):
     assert compiled.returncode == 0, compiled.stderr
     result = run(tool("vvp"), "-n", str(simulation))
     assert result.returncode == 0, result.stderr
-    found = [line for line in result.stdout.splitlines() if line.startswith("Q ")]
-    assert found[-len(changes):] == changes
-    assert len(found) == len(changes) + 1  # Q leaves x at the start
+    # Q leaves x at the first rising edge of CLK
+    assert [line for line in result.stdout.splitlines() if line.startswith("Q ")] == changes
+
+
+# The kit's flop models start unknown, and the drawn cells power up at either level
+@pytest.mark.parametrize("name, cell", [("dfe", CELL), ("dfre", CLEAR), ("dfs", PRESET)])
+def test_q_is_unknown_until_an_input_sets_it(name, cell, tmp_path):
+    built, committed = tmp_path / "built" / f"{cell}.v", ROOT / "verilog" / f"{cell}.v"
+    built.parent.mkdir()
+    built.write_text(model(name, cell))
+    for path in (built, committed):
+        assert model_levels(celltable.row(cell), path, tmp_path / path.parent.name, [0.5, 11.0]) == \
+            {0.5: "x", 11.0: "x"}, path
 
 
 @pytest.mark.parametrize("name, cell, flop", [("dfre", CLEAR, "$_DFFE_PN0P_"), ("dfs", PRESET, "$_DFF_PN1_")])

@@ -74,8 +74,6 @@ def model(name, table=celltable.TABLE):
         f"\toutput {output};",
         f"\treg {output};",
         "",
-        f"\tinitial {output} = 1'b0;",
-        "",
     ]
     if cell.asynchronous:
         pin = cell.asynchronous[0]

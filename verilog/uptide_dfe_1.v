@@ -7,8 +7,6 @@ module uptide_dfe_1 (CLK, D, DE, Q);
 	output Q;
 	reg Q;
 
-	initial Q = 1'b0;
-
 	always @(posedge CLK)
 		Q <= DE ? D : Q;
 

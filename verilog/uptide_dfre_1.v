@@ -7,8 +7,6 @@ module uptide_dfre_1 (CLK, D, DE, RESET_B, Q);
 	output Q;
 	reg Q;
 
-	initial Q = 1'b0;
-
 	always @(posedge CLK or negedge RESET_B)
 		if (!RESET_B)
 			Q <= 1'b0;

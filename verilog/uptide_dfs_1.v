@@ -7,8 +7,6 @@ module uptide_dfs_1 (CLK, D, SET_B, Q);
 	output Q;
 	reg Q;
 
-	initial Q = 1'b0;
-
 	always @(posedge CLK or negedge SET_B)
 		if (!SET_B)
 			Q <= 1'b1;

@@ -102,6 +102,8 @@ block/ holds a small control block for the ORFS ihp-sg13g2 platform that uses ou
 | datasheet | doc/datasheets/CELL.md | not built yet | |
 | kit coverage | doc/kit_coverage.md | `make kitcheck` | yes |
 
+The Verilog models leave Q unknown until a clock edge or an asynchronous pin sets it, as the kit's flop models do, because the cells power up with Q at either rail. The spec rows power_up_CELL of signoff/uptide.toml ramp VDD under the extracted cell and fail where the model gives Q a level that the cell does not reach (`python -m uptide.powerup`).
+
 The committed LEF and Liberty files are `[[rebuilt]]` views, so sign-off fails when they differ from the ones just built. After a change to the layout, copy build/lef/CELL.lef to lef/; after a change that moves a figure, copy build/lib/*.lib to lib/ and run `python -m uptide.verilog`; commit them with the change.
 
 ## Make targets
