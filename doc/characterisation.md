@@ -128,7 +128,7 @@ A preset writes preset, cell_rise and rise_transition, with negative_unate for a
 
 ### Asserting arc
 
-The asserting arc is run in both clock states in one run, and each figure takes the slower of the two, since a delay must hold for every side state. With CLK high the slave gate joins s to m_n, and both are pulled up by small devices, while with CLK low only the keeper's pull-up moves s. D and DE are high. Which state is slower depends on the point, so both are run at every point of the table.
+The asserting arc is run in both clock states in one run, and each figure takes the slower of the two. With CLK high the slave gate joins s to m_n, and both are pulled up by small devices, while with CLK low the keeper's pull-up moves s. D and DE hold the value that Q holds before the pin asserts (both high for uptide_dfre_1, D low for uptide_dfs_1). Which state is slower depends on the point, so both are run at every point of the table. The written arcs do not bound every side state. With CLK low and D at the forced value they are slower than written and fail the re-simulation tolerance (signoff/pending).
 
 ### Recovery and removal
 
