@@ -88,7 +88,7 @@ Findings R1 to R9 come from *Design review of the plan*, R10 to R14 from its sec
      - The CI budget left out the block flow, which takes the cores of characterisation on 2 cores, the kit reference flops and the planted faults, and its 250 s a cell did not follow from its own rates. Counted from their tables, the nine core cells have 807 fixed runs and 1,260 searches a corner, and at 2.5 runs a search and 0.4 s a transient the whole run came to 64.4 min on 2 cores.
      - high
      - Characterisation is counted per cell from its fixed runs and searches, and the CI table counts the block flow, the kit reference flops and the faults. ``.ci/run`` prints the same table from the run's own figures.
-     - ``python -m uptide.budget``, the budget stage of .ci/run, reads the stage times that .ci/run writes to build/ci/stages.tsv, build/lib/runs.csv and the sign-off's report.json, and projects the nine core cells into the rows of the plan's table, with each cell's fixed runs and searches from ``planned`` in uptide/liberty/__main__.py. A stage that runs one process at a time counts at its whole CPU. The stage fails where a figure cannot be read, and where the projection and the row ``plan:budget:ci`` of signoff/pending disagree. tests/test_budget.py holds a hand-worked projection, runs.csv with a missing column and with a garbled number, a missing report section, and projections just over and under 60 min with and without the row. Held to two CPUs on a fresh clone of 21bd991, .ci/run took 17.0 min of wall time and projected the nine core cells at 42.1 min on 2 cores, characterisation 20.7 min of it. On the slower host of the all-core .ci/run of 1b933b9 the projection is 73.8 min, and ``plan:budget:ci`` stands. Runs per search stay above 2.5 and stand as ``plan:budget:characterisation``.
+     - ``python -m uptide.budget``, the budget stage of .ci/run, reads the stage times that .ci/run writes to build/ci/stages.tsv, build/lib/runs.csv and the sign-off's report.json, and projects the nine core cells into the rows of the plan's table, with each cell's fixed runs and searches from ``planned`` in uptide/liberty/__main__.py. A stage that runs one process at a time counts at its whole CPU. The stage fails where a figure cannot be read, and where the projection and the row ``plan:budget:ci`` of signoff/pending disagree. tests/test_budget.py holds a hand-worked projection, runs.csv with a missing column and with a garbled number, a missing report section, and projections just over and under 60 min with and without the row. Held to two CPUs on a fresh clone of 21bd991, .ci/run took 17.0 min of wall time and projected the nine core cells at 42.1 min on 2 cores, characterisation 20.7 min of it. On the slower host of the two-CPU .ci/run of 1d7570c the projection is 67.4 min, and ``plan:budget:ci`` stands. Runs per search stay above 2.5 and stand as ``plan:budget:characterisation``.
    * - R17
      - The second held level of DE lies 18 to 387 ps from the first, so the first level's value is no start for it: at the slowest point of setup of DE rising the levels lay at 71 and 331 ps, and a search started at 71 ps took 11 to 13 runs. Scaling the typical setup by the settled CLK to Q ratio (1.51) started the slow corner at 107 ps where the limit was 176 ps, 2.48 times typical, and the search took 8 or 9 runs.
      - medium
