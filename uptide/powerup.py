@@ -7,12 +7,12 @@ from pathlib import Path
 
 from uptide.cells.table import CellTableError, row as table_row
 from uptide.kit import KitError, stdcell_dir
+from uptide.liberty.bench import RAIL
 from uptide.liberty.spice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 RAMPS = (10.0, 10000.0)  # ns, VDD from 0 V to its corner value
 READ = 1.0  # ns after the ramp ends
-RAIL = 0.1  # share of VDD within which Q is taken to be at a rail, as in the logic check
 LOAD = 10  # fF on Q beside one sg13g2_inv_1
 STEPS = 2000  # largest time step, as a share of the run
 
@@ -69,9 +69,8 @@ def netlist_levels(cell, header, netlist, vdd, folder, ramps=RAMPS):
         for ramp in ramps:
             stop = ramp + READ
             measure = {"q": f"find v({cell.output.lower()}) at={stop * 1e-9:.6e}"}
-            values = session.transient(ramp_setup(ramp, vdd), stop / STEPS * 1e-9, stop * 1e-9, measure)
-            found[ramp] = (values.get("q"), level(values.get("q"), vdd,
-                                                  f"{session.folder}/session.log, {ramp:g} ns ramp"))
+            volts = session.transient(ramp_setup(ramp, vdd), stop / STEPS * 1e-9, stop * 1e-9, measure).get("q")
+            found[ramp] = (volts, level(volts, vdd, f"{session.folder}/session.log, {ramp:g} ns ramp"))
     finally:
         session.close()
     return found
